@@ -31,3 +31,18 @@ $(BUILD)/rtl/trovco_cosim.vvp: $(RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+# main job: the whole channel at typical, printing its counts
+channel: all
+	signoff sim $(CONFIG) levels --corner tt
+
+# tests of the scripts and the logic
+test: all
+	tclsh tests/run.tcl
+
+# operating-point margins of bias, transconductor and mirrors
+headroom: netlists
+	signoff sim $(CONFIG) headroom --corner tt
+
+signoff: all
+	signoff run $(CONFIG)

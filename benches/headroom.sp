@@ -1,0 +1,105 @@
+* headroom: saturation margins of tails, inputs and mirrors from -FS to +FS
+
+.include ../build/xschem/bias.spice
+.include ../build/xschem/tgate.spice
+.include ../build/xschem/gm.spice
+.include ../build/xschem/ring_mirror.spice
+
+vdd vdd 0 {vdd}
+
+* differential drive at 0.3 V common mode
+vcm cm 0 0.3
+vin in 0 0
+ep srcp cm in 0 0.5
+en srcn cm in 0 -0.5
+rsp srcp inp 1k
+rsn srcn inn 1k
+
+* series switches closed, shunt switches open
+xtgp inp gp vdd 0 vdd 0 tgate
+xtgn inn gn vdd 0 vdd 0 tgate
+xshp_high gp vdd 0 vdd vdd 0 tgate
+xshp_low gp vdd 0 vdd vdd 0 tgate
+xshn_high gn vdd 0 vdd vdd 0 tgate
+xshn_low gn vdd 0 vdd vdd 0 tgate
+
+xbias vdd 0 vbp bias
+xgm vdd 0 vbp gp gn drp drn gm
+
+* ring P takes the INN drain
+xmirp drn railp 0 ring_mirror
+xmirn drp railn 0 ring_mirror
+
+* bottom rails where the rings run them, VDD - 0.8 V
+vrailp railp 0 {vdd-0.8}
+vrailn railn 0 {vdd-0.8}
+
+* wire loads as in the channel
+cgp gp 0 8f
+cgn gn 0 8f
+cdrp drp 0 12f
+cdrn drn 0 12f
+cvbp vbp 0 15f
+
+.save v(vdd) v(drp) v(drn) v(railp) v(railn) v(xgm.sp) v(xgm.sn)
+.save @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xgm.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xmirp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmirn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save i(vdd) @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[id]
+.save @m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+* -FS, -6 dBFS, zero, +6 dBFS peak and +FS, differential
+dc vin -0.2 0.2 0.1
+
+* VSD - VDSsat of each tail and input device
+let tailp = v(vdd) - v(xgm.sp) - abs(@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let tailn = v(vdd) - v(xgm.sn) - abs(@m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+let inp = v(xgm.sp) - v(drp) - abs(@m.xgm.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let inn = v(xgm.sn) - v(drn) - abs(@m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+
+* each mirror diode against the drain voltage its input device allows
+let diodep_vgs = v(drn)
+let dioden_vgs = v(drp)
+let diodep = v(xgm.sn) - abs(@m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(drn)
+let dioden = v(xgm.sp) - abs(@m.xgm.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(drp)
+
+* sinks at the rail voltage
+let sinkp = v(railp) - abs(@m.xmirp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sinkn = v(railn) - abs(@m.xmirn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+
+* tail and bias currents at zero input, and the INN drain's move at +FS
+let tails = abs(@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xgm.xmtn.msky130_fd_pr__pfet_01v8[id])
+let drain = abs(@m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ua_zero = tails[2]*0.5e6
+let bias_ua_zero = (abs(i(vdd)[2]) - tails[2])*1e6
+let steer_pct_pfs = (drain[4] - drain[2])/drain[2]*100
+echo "tail_ua_zero = $&tail_ua_zero"
+echo "bias_ua_zero = $&bias_ua_zero"
+echo "steer_pct_pfs = $&steer_pct_pfs"
+
+let index = 0
+foreach point mfs m6db zero p6db pfs
+  let value = tailp[index]
+  echo "tailp_margin_$point = $&value"
+  let value = tailn[index]
+  echo "tailn_margin_$point = $&value"
+  let value = inp[index]
+  echo "inp_margin_$point = $&value"
+  let value = inn[index]
+  echo "inn_margin_$point = $&value"
+  let value = diodep[index]
+  echo "diodep_margin_$point = $&value"
+  let value = dioden[index]
+  echo "dioden_margin_$point = $&value"
+  let value = diodep_vgs[index]
+  echo "diodep_vgs_$point = $&value"
+  let value = dioden_vgs[index]
+  echo "dioden_vgs_$point = $&value"
+  let value = sinkp[index]
+  echo "sinkp_margin_$point = $&value"
+  let value = sinkn[index]
+  echo "sinkn_margin_$point = $&value"
+  let index = index + 1
+end
+.endc

@@ -1,0 +1,74 @@
+* supply: zero-input differential rest frequency at 1.62 and 1.98 V against the full-scale deviation at 1.8 V
+
+.include ../spice/channel.spice
+
+vdd vdd 0 1.8
+vinp srcp 0 0.3
+vinn srcn 0 0.3
+rsp srcp inp 1k
+rsn srcn inn 1k
+
+* samplers unclocked, test mode off
+vclk clks 0 0
+vtest test 0 0
+vtsel tsel 0 0
+
+xdut vdd 0 inp inn clks test tsel dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn channel
+
+* logic inputs on the ring clocks, a gate and some wire each
+cckp ckp 0 5f
+cckn ckn 0 5f
+
+.ic v(xdut.xringp.p0)=1.8 v(xdut.xringn.p0)=1.8
+
+.options klu
+.tran 0.2n 1.5u
+
+.control
+set num_threads=1
+
+* zero input at 1.62 V
+alter vdd dc=1.62
+run
+let dp = v(xdut.php0)-v(xdut.php1)
+let dn = v(xdut.phn0)-v(xdut.phn1)
+meas tran tp_low trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
+meas tran tn_low trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+
+* zero input at 1.98 V
+alter vdd dc=1.98
+tran 0.2n 1.5u
+let dp = v(xdut.php0)-v(xdut.php1)
+let dn = v(xdut.phn0)-v(xdut.phn1)
+meas tran tp_high trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
+meas tran tn_high trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+
+* +FS at 1.8 V
+alter vdd dc=1.8
+alter vinp dc=0.4
+alter vinn dc=0.2
+tran 0.2n 1.5u
+let dp = v(xdut.php0)-v(xdut.php1)
+let dn = v(xdut.phn0)-v(xdut.phn1)
+meas tran tp_pos trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
+meas tran tn_pos trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+
+* -FS at 1.8 V
+alter vinp dc=0.2
+alter vinn dc=0.4
+tran 0.2n 1.5u
+let dp = v(xdut.php0)-v(xdut.php1)
+let dn = v(xdut.phn0)-v(xdut.phn1)
+meas tran tp_neg trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
+meas tran tn_neg trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+
+* differential frequencies, MHz
+let fdiff_low_mhz = 25 / tp_low / 1e6 - 25 / tn_low / 1e6
+let fdiff_high_mhz = 25 / tp_high / 1e6 - 25 / tn_high / 1e6
+let fdiff_pos_mhz = 25 / tp_pos / 1e6 - 25 / tn_pos / 1e6
+let fdiff_neg_mhz = 25 / tp_neg / 1e6 - 25 / tn_neg / 1e6
+let deviation_mhz = (fdiff_pos_mhz - fdiff_neg_mhz) / 2
+let shift_pct = 100 * abs(fdiff_high_mhz - fdiff_low_mhz) / deviation_mhz
+print fdiff_low_mhz fdiff_high_mhz deviation_mhz shift_pct
+.endc
+.end
