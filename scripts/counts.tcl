@@ -3,13 +3,29 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::counts {
-    namespace export from_table from_wrdata load
+    namespace export from_table from_wrdata load samples
 }
 
 # One count for each CLKS rising edge with VALID high. The bits are read at
 # read_fraction of the CLKS period after the edge, with thresholds at vdd/2.
 # OUT changes just after the rising edge, so the middle of the period is safe.
 proc ::counts::from_table {table vdd {read_fraction 0.5}} {
+    set result {}
+    foreach sample [samples $table $vdd $read_fraction] {
+        lassign $sample edge valid count
+        if {$valid} {
+            lappend result $count
+        }
+    }
+    if {[llength $result] == 0} {
+        error "[dict get $table path]: VALID is never high at a read point"
+    }
+    return $result
+}
+
+# Every CLKS rising edge whose read point lies in the data, in order, as
+# {edge_time valid count}, so that a bench can pick samples by edge number
+proc ::counts::samples {table vdd {read_fraction 0.5}} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply voltage \"$vdd\" is not a positive number"
     }
@@ -38,16 +54,13 @@ proc ::counts::from_table {table vdd {read_fraction 0.5}} {
     }
     set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
 
-    # Bits at the read point
+    # Bits in the middle of each period
     set result {}
     set end_time [lindex $time end]
     foreach edge $edges {
         set t [expr {$edge + $read_fraction * $period}]
         if {$t > $end_time} {
             break
-        }
-        if {[wrdata::value_at $time $valid $t] < $threshold} {
-            continue
         }
         set count 0
         for {set k 0} {$k < 12} {incr k} {
@@ -58,10 +71,7 @@ proc ::counts::from_table {table vdd {read_fraction 0.5}} {
         if {$count >= 2048} {
             incr count -4096
         }
-        lappend result $count
-    }
-    if {[llength $result] == 0} {
-        error "[dict get $table path]: VALID is never high at a read point"
+        lappend result [list $edge [expr {[wrdata::value_at $time $valid $t] >= $threshold}] $count]
     }
     return $result
 }

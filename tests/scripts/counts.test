@@ -133,3 +133,18 @@ test counts-bad-supply {supply that is not a number} -body {
 test counts-arguments {wrong number of arguments} -body {
     support::run counts.tcl $good
 } -match glob -result {2 {usage: *}}
+
+test counts-samples-by-edge {every edge in order, with its VALID flag and code, and edges one period apart} -body {
+    set result {}
+    set last ""
+    foreach sample [counts::samples [wrdata::read $good] 1.8] {
+        lassign $sample edge valid count
+        if {$last ne ""} {
+            lappend result [format %.1f [expr {($edge - $last) * 2.048e6}]]
+        }
+        set last $edge
+        lappend result $valid $count
+    }
+    set result
+} -result {0 999 1.0 0 -999 1.0 1 5 1.0 1 -1 1.0 1 -2048 1.0 1 2047 1.0 1 -700 1.0 1 0 1.0 1 37}
+

@@ -1,0 +1,46 @@
+* testmode: free-running edge counts over 64 sample clocks with the input forced, scanned out on SO
+
+.include ../spice/channel.spice
+.include ../spice/logic.spice
+
+.param ts=488.28125n
+.param edge0=100n
+.param sclk_period=10n
+
+vdd vdd 0 {vdd}
+vinp srcp 0 0.3
+vinn srcn 0 0.3
+rsp srcp inp 1k
+rsn srcn inn 1k
+
+* sample clock, reset, test request with VTH on INP, and a fast scan clock after the window
+vclk clkgen 0 pulse(0 {vdd} {edge0} 100p 100p {ts/2 - 100p} {ts})
+rclk clkgen clks 50
+vrst rst_n 0 pwl(0 0 150n 0 150.1n {vdd})
+vtesten test_en 0 {vdd}
+vtselin tsel_in 0 {vdd}
+vsclk sclkgen 0 pulse(0 {vdd} {edge0 + 68*ts} 100p 100p {sclk_period/2 - 100p} {sclk_period})
+rsclk sclkgen sclk 50
+
+xdut vdd 0 inp inn clks test tsel dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn channel
+xlogic vdd 0 clks rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn test_en tsel_in sclk
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 valid test tsel so trovco_logic_a
+
+* logic inputs, a gate and some wire each
+cckp ckp 0 5f
+cckn ckn 0 5f
+
+.ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
+.save v(clks) v(sclk) v(so) v(test) v(ckp) v(ckn)
+
+.options klu
+.tran 0.5n {edge0 + 68*ts + 40*sclk_period}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.txt v(clks) v(sclk) v(so) v(test) v(ckp) v(ckn)
+.endc
+.end
