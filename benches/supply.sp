@@ -34,6 +34,7 @@ let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_low trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
 meas tran tn_low trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+let fdiff_mhz = 25 / tp_low / 1e6 - 25 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
@@ -42,6 +43,7 @@ let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_high trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
 meas tran tn_high trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+let fdiff_mhz = 25 / tp_high / 1e6 - 25 / tn_high / 1e6
 
 * +FS at 1.8 V
 alter vdd dc=1.8
@@ -52,6 +54,7 @@ let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
 meas tran tn_pos trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+let fdiff_mhz = 25 / tp_pos / 1e6 - 25 / tn_pos / 1e6
 
 * -FS at 1.8 V
 alter vinp dc=0.2
@@ -61,13 +64,12 @@ let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
 meas tran tn_neg trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
+let fdiff_mhz = 25 / tp_neg / 1e6 - 25 / tn_neg / 1e6
 
-* differential frequencies, MHz
-let fdiff_low_mhz = 25 / tp_low / 1e6 - 25 / tn_low / 1e6
-let fdiff_high_mhz = 25 / tp_high / 1e6 - 25 / tn_high / 1e6
-let fdiff_pos_mhz = 25 / tp_pos / 1e6 - 25 / tn_pos / 1e6
-let fdiff_neg_mhz = 25 / tp_neg / 1e6 - 25 / tn_neg / 1e6
-let deviation_mhz = (fdiff_pos_mhz - fdiff_neg_mhz) / 2
+* differential frequencies, MHz, from the four transients in order
+let fdiff_low_mhz = tran1.fdiff_mhz
+let fdiff_high_mhz = tran2.fdiff_mhz
+let deviation_mhz = (tran3.fdiff_mhz - tran4.fdiff_mhz) / 2
 let shift_pct = 100 * abs(fdiff_high_mhz - fdiff_low_mhz) / deviation_mhz
 print fdiff_low_mhz fdiff_high_mhz deviation_mhz shift_pct
 .endc

@@ -1,5 +1,7 @@
 * channel: bias, input switches, transconductor, two rings and their readout
 
+.include readout.spice
+
 .subckt channel VDD VSS INP INN CLKS TEST TSEL DP0 DP1 DP2 DP3 DP4 DP5 DP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 CKP CKN
 
 * bias and test levels
