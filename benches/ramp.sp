@@ -52,8 +52,9 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
-.options klu
-.tran 0.5n 51.2u
+* a looser reltol halves the timepoints and moves the ring period by 0.2%
+.options klu reltol=2e-3
+.tran 1n 51.2u
 
 .control
 set num_threads=1

@@ -38,8 +38,9 @@ cckn ckn 0 5f
 .save v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
 .save @m.xdut.xgm.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm.xmtn.msky130_fd_pr__pfet_01v8[id]
 
-.options klu
-.tran 0.5n 14u
+* a looser reltol halves the timepoints and moves the ring period by 0.2%
+.options klu reltol=2e-3
+.tran 1n 14u
 
 .control
 set num_threads=1

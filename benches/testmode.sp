@@ -33,8 +33,9 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 .save v(clks) v(sclk) v(so) v(test) v(ckp) v(ckn)
 
-.options klu
-.tran 0.5n {edge0 + 68*ts + 40*sclk_period}
+* a looser reltol halves the timepoints and moves the ring period by 0.2%
+.options klu reltol=2e-3
+.tran 1n {edge0 + 68*ts + 40*sclk_period}
 
 .control
 set num_threads=1

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and again later for three more cases. The table keeps each finding with its failing case, how severe it was, the fix now in the design, and the test or run that covers it. Where the covering part is not built yet, the table says which part will carry it, and ``signoff/pending`` lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pfet_01v8 input pair has \|Vt\| of about 1.17 V at ss_cold, so at 1.62 V and +FS both tails fall into triode, steering doubles and HD3 reaches about -50 dB.
+     - High
+     - pfet_01v8_lvt pair with its n-wells on VDD, 1600/2 um, under 200/10 um pfet_01v8 tails.
+     - ``benches/headroom.sp`` (``make headroom``) prints VSD - VDSsat of every tail and input device at -FS, -6 dBFS, 0, +6 dBFS and +FS. Results at tt, ss_cold, ff_hot and ff_hot at 1.62 V are in ``doc/headroom.md``; the tightest top margin is 0.20 V (ss_cold, +FS). The SNDR row at ss_cold comes with the model.
+   * - 2
+     - A ring fed straight from an lvt pair's drain needs its drain below about 0.5 V at ff_hot and +FS, which two thresholds of ring cannot give.
+     - High
+     - Each drain feeds an nfet_01v8_lvt diode; its 1:1 sink starves the ring, which hangs from VDD.
+     - ``doc/headroom.md`` (diode VGS and the input device's margin, 47 mV at ff_hot, 1.62 V, +FS), ``supply_current`` at tt, ``input_noise`` at every corner.
+   * - 3
+     - The outer devices of a cascode stage set no current, so the drawn ring held no starving device.
+     - Medium
+     - The ring's starving device is the mirror sink, and the block ``ring`` holds mirror and seven stages.
+     - The ring bench prints the sink current (``isink_ua``). LVS of the drawn ring comes with the layout.
+   * - 4
+     - The frequency plan was 3 to 5 times too low, so 6-bit counters wrapped.
+     - High
+     - 8-bit cycle counters, 16-bit test counters, CKx in the flow at the fastest overload frequency.
+     - The ring bench prints ``f_over_mhz`` at 200 uA. The logic bench (``tests/logic``) runs a 250 MHz ring for 200 samples.
+   * - 5
+     - The combined count 14 c + p with a 6-bit c wrapped modulo 896 before it was differenced.
+     - High
+     - y = 14 (c[n] - c[n-1] mod 256) + (p[n] - p[n-1]), with a signed phase difference.
+     - The logic bench checks every y against the ring model over 200 samples at 250 and 30 MHz.
+   * - 6
+     - INP drove the device that fed ring P, so OUT = P - N had the wrong sign.
+     - High
+     - Ring P is fed from the INN device's drain.
+     - ``dc_levels`` (a level step that fails to rise is an error).
+   * - 7
+     - The main-function rows could not see a one-cycle slip of the coarse count or a dead ring.
+     - High
+     - ``levels.errors`` counts steps under 8 counts and samples more than 6 counts from their level's mean. The ramp's moving sum is K samples long, with K the least that lifts the mean step above 5 counts.
+     - ``dc_levels`` and ``ramp_monotonic``. The logic bench plants a half-period count slip and a swap of sides and must fail. The planted logic fault of the project comes with the faults.
+   * - 8
+     - CI time missed 30 minutes, and single runs would pass the 30-minute run limit.
+     - Medium
+     - KLU for transients, the supply bench in one run a sample, 4 measured samples a level, the start-up bench bounded, faults on short benches.
+     - Each channel bench prints ``ms_per_timepoint`` and ``cpu_s_per_sample``; the CPU minutes of a whole ``signoff run`` are recorded in ``doc/runtime.md``.
+   * - 9
+     - The current budget left out the level shifters at the ring rate and the logic.
+     - Medium
+     - Both lines are in the budget.
+     - ``levels.idd_ua`` holds the analog part, level shifters included. The logic's current from the flow's power report is not added yet (see case 12).
+   * - 10
+     - A regular-threshold PMOS sampler input is off above about 0.30 V at 1.62 V, while adjacent phases cross mid-swing near VDD.
+     - High
+     - StrongARM inputs are nfet_01v8_lvt and the level shifter's inputs pfet_01v8_lvt, both suited to phases that swing below VDD.
+     - The ring bench with its samplers at every corner, and ``benches/sampler.sp`` at the corners with Vring of 0.5 and 1.0 V.
+   * - 11
+     - The count reaches the logic through the level shifter, the CKx tree and the counter flops, while the SAFFs sample the phases directly. Alignment tolerates about a quarter ring period each way, 1.14 ns late or 0.86 ns early at 250 MHz. No bench sees the routed delay, and the flow's slack rows time each clock alone.
+     - High
+     - The alignment budget is written into ``rtl/trovco_ring_count.sv`` and ``doc/logic.md``, and the logic bench shows that 1.1 ns late and 0.85 ns early pass while 1.2 ns and 0.9 ns fail.
+     - The flow must constrain the CKx-to-capture paths and both clock latencies against that budget, and the levels bench must then run with the routed delays. Both come with the flow (``signoff/pending``).
+   * - 12
+     - The supply-current row takes the analog current alone, while the counters share the supply and 20 uA for them is doubtful.
+     - Medium
+     - The routed logic's current, from the flow's power report at the simulated ring rate, is to be added to ``levels.idd_ua``.
+     - Comes with the flow (``signoff/pending``). Until then the row's figure is the analog current alone, and the datasheet says so.
+   * - 13
+     - The start-up bench stopped once both rings ran, before the bias was shown to settle, so a bias that stuck after the start-up leg let go would pass.
+     - Medium
+     - The bench runs to 14 us and reports the later of both rings running and both tail currents entering and staying within 3% of their operating-point value. It fails if either never happens.
+     - ``startup`` at every corner, with ``scripts/settle.tcl`` and its tests.

@@ -1,0 +1,48 @@
+# trovco
+
+trovco is a differential open-loop VCO-ADC channel for audio and biopotential signals in SKY130. It converts 20 Hz to 20 kHz, from a 400 mVpp differential full scale at 0.3 V common mode, into first-order noise-shaped counts at a 2.048 MHz sample clock, from one 1.62 to 1.98 V supply over -40 to 125 C. Its core is the cascode ring delay cell: each inverter of a current-starved 7-stage ring sits between an outer PMOS and NMOS gated from the previous stage's internal nodes, which halves the load each stage drives at equal gate area.
+
+```
+                 TEST, TSEL
+INP --TG--+                         INN drain --> ring P (lvt mirror sink, 7 cascode stages from VDD)
+          | gm: lvt PMOS pair,      INP drain --> ring N (the same)
+INN --TG--+ n-wells on VDD,
+          | 2 x 100 uA tails,       ring P phases --> 7 SAFF --> DP[6:0] --+
+testref --TG (test mode)            PH0/PH1 --> level shifter --> CKP ---+--> logic --> OUT[11:0]
+          | 5 kOhm between sources  ring N alike --> DN[6:0], CKN -------+    (SystemVerilog)
+bias (beta multiplier, start-up) --> VBP           CLKS samples all 14 SAFFs
+```
+
+The transconductor's drains steer the two rings in opposite directions. Each ring's phase is read by seven StrongARM samplers at every sample clock, and the logic adds the ring's cycle count to that phase, differences it once per sample and subtracts the two sides, so OUT = P - N follows INP - INN.
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the last line of a run is `SIGNOFF OPEN`, and `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason.
+
+## Getting started
+
+The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl 8.6 with tcllib, make) and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every figure against the specification's locked rows.
+
+| Command | What it does |
+|---|---|
+| `make channel` | builds the netlists and the logic, then runs the whole channel with its logic at typical over five DC levels and prints its counts and figures |
+| `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
+| `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
+| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (about RUN_MINUTES minutes on 8 cores) |
+
+CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | leaf cells: bias, gm, tgate, testref, ring_mirror, ring_stage, saff, lvlshift |
+| `spice/` | the levels above them: ring, readout, channel, and the logic as an XSPICE block |
+| `rtl/` | the logic in SystemVerilog |
+| `benches/` | one ngspice deck a bench, with its Tcl post script |
+| `scripts/` | measurement scripts (counts, levels, ramp, edges, settling, run cost) |
+| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `tests/` | tests of the scripts and the logic, with their inputs in `tests/cases/` |
+| `doc/` | design notes, the design review table, headroom and logic notes, and one note for each design failure in `doc/failures/` |
