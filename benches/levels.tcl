@@ -16,21 +16,7 @@ if {[catch {
     set folder $env(SIGNOFF_DIR)
     set table [wrdata::read [file join $folder levels.txt]]
     set samples [counts::samples $table $env(SIGNOFF_VDD)]
-    set wanted [expr {$level_count * ($settling + $measured)}]
-    if {[llength $samples] < $first_read + $wanted} {
-        error "[llength $samples] sample clocks, the levels need [expr {$first_read + $wanted}]"
-    }
-
-    set counts {}
-    set edge $first_read
-    foreach sample [lrange $samples $first_read [expr {$first_read + $wanted - 1}]] {
-        lassign $sample time valid count
-        if {!$valid} {
-            error "VALID is low at sample clock $edge"
-        }
-        lappend counts $count
-        incr edge
-    }
+    set counts [counts::window $samples $first_read [expr {$level_count * ($settling + $measured)}]]
     set result [levels::analyse $counts $level_count $settling $measured]
     set clocks [expr {[lindex [dict get $table columns] 0 end] * 2.048e6}]
     set cost [runstats::figures [file join $folder run.log] $clocks]

@@ -13,20 +13,7 @@ if {[catch {
     set folder $env(SIGNOFF_DIR)
     set table [wrdata::read [file join $folder ramp.txt]]
     set samples [counts::samples $table $env(SIGNOFF_VDD)]
-    if {[llength $samples] < $first_read + $ramp_samples} {
-        error "[llength $samples] sample clocks, the ramp needs [expr {$first_read + $ramp_samples}]"
-    }
-
-    set counts {}
-    set edge $first_read
-    foreach sample [lrange $samples $first_read [expr {$first_read + $ramp_samples - 1}]] {
-        lassign $sample time valid count
-        if {!$valid} {
-            error "VALID is low at sample clock $edge"
-        }
-        lappend counts $count
-        incr edge
-    }
+    set counts [counts::window $samples $first_read $ramp_samples]
     set result [ramp::analyse $counts]
     set clocks [expr {[lindex [dict get $table columns] 0 end] * 2.048e6}]
     set cost [runstats::figures [file join $folder run.log] $clocks]

@@ -22,7 +22,7 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)=1.8 v(xdut.xringn.p0)=1.8
 
 .options klu
-.tran 0.2n 1.5u
+.tran 0.2n 1.1u
 
 .control
 set num_threads=1
@@ -32,39 +32,39 @@ alter vdd dc=1.62
 run
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_low trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
-meas tran tn_low trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
-let fdiff_mhz = 25 / tp_low / 1e6 - 25 / tn_low / 1e6
+meas tran tp_low trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
+meas tran tn_low trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
+let fdiff_mhz = 20 / tp_low / 1e6 - 20 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
-tran 0.2n 1.5u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_high trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
-meas tran tn_high trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
-let fdiff_mhz = 25 / tp_high / 1e6 - 25 / tn_high / 1e6
+meas tran tp_high trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
+meas tran tn_high trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
+let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
 
 * +FS at 1.8 V
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 0.2n 1.5u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_pos trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
-meas tran tn_pos trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
-let fdiff_mhz = 25 / tp_pos / 1e6 - 25 / tn_pos / 1e6
+meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
+meas tran tn_pos trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
+let fdiff_mhz = 20 / tp_pos / 1e6 - 20 / tn_pos / 1e6
 
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 0.2n 1.5u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_neg trig dp val=0 td=0.6u rise=1 targ dp val=0 td=0.6u rise=26
-meas tran tn_neg trig dn val=0 td=0.6u rise=1 targ dn val=0 td=0.6u rise=26
-let fdiff_mhz = 25 / tp_neg / 1e6 - 25 / tn_neg / 1e6
+meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
+meas tran tn_neg trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
+let fdiff_mhz = 20 / tp_neg / 1e6 - 20 / tn_neg / 1e6
 
 * differential frequencies, MHz, from the four transients in order
 let fdiff_low_mhz = tran1.fdiff_mhz

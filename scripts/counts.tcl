@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval ::counts {
-    namespace export from_table from_wrdata load samples
+    namespace export from_table from_wrdata load samples window
 }
 
 # One count for each CLKS rising edge with VALID high. The bits are read at
@@ -78,6 +78,25 @@ proc ::counts::samples {table vdd {read_fraction 0.5}} {
 
 proc ::counts::from_wrdata {path vdd {read_fraction 0.5}} {
     return [from_table [wrdata::read $path] $vdd $read_fraction]
+}
+
+# Counts of `number` consecutive sample clocks from edge `first` on, out of
+# the list that samples returns; every one of them must be valid
+proc ::counts::window {samples first number} {
+    if {[llength $samples] < $first + $number} {
+        error "[llength $samples] sample clocks, [expr {$first + $number}] needed"
+    }
+    set result {}
+    set edge $first
+    foreach sample [lrange $samples $first [expr {$first + $number - 1}]] {
+        lassign $sample time valid count
+        if {!$valid} {
+            error "VALID is low at sample clock $edge"
+        }
+        lappend result $count
+        incr edge
+    }
+    return $result
 }
 
 # A file of counts as this script prints them, integers separated by white

@@ -148,3 +148,15 @@ test counts-samples-by-edge {every edge in order, with its VALID flag and code, 
     set result
 } -result {0 999 1.0 0 -999 1.0 1 5 1.0 1 -1 1.0 1 -2048 1.0 1 2047 1.0 1 -700 1.0 1 0 1.0 1 37}
 
+
+test counts-window {a window of valid samples, by edge number} -body {
+    counts::window {{0 0 5} {1 1 7} {2 1 -3} {3 1 9}} 1 2
+} -result {7 -3}
+
+test counts-window-invalid {a sample with VALID low inside the window} -body {
+    counts::window {{0 1 5} {1 0 7} {2 1 -3}} 0 3
+} -returnCodes error -result {VALID is low at sample clock 1}
+
+test counts-window-short {fewer sample clocks than the window needs} -body {
+    counts::window {{0 1 5} {1 1 7}} 1 2
+} -returnCodes error -result {2 sample clocks, 3 needed}

@@ -93,15 +93,15 @@ signoff sim signoff/trovco.toml sampler --corner ff_hot --at vring=1.0 --at cycl
 
 The decision times are read on the simulator's time points and are good to about 50 ps. At tt the readout of one ring takes 8.9 uA, against 12 uA for the level shifter and a share of 5 uA for the samplers in the current budget. The 250 MHz case uses 122.125 cycles a sample.
 
-With the drawn ring, `benches/ring.sp` includes this readout and gives a rest frequency of 50.1 MHz at tt, 50.4 MHz at ss_cold and 46.5 MHz at ff_hot, with Vring from 0.96 to 1.07 V (`signoff sim signoff/trovco.toml ring --corner tt`, and likewise at ss_cold and ff_hot).
+With the transistor ring, `benches/ring.sp` includes this readout and gives a rest frequency of 50.1 MHz at tt, 50.4 MHz at ss_cold and 46.5 MHz at ff_hot, with Vring from 0.96 to 1.07 V (`signoff sim signoff/trovco.toml ring --corner tt`, and likewise at ss_cold and ff_hot).
 
 ## Limits
 
 The kickback figure is taken with 3 kOhm and the readout load alone. On a ring node, which carries roughly ten times that capacitance, the step is about ten times smaller.
 
-With a 0.5 V swing at ss_cold the level shifter still gives a clean CK near 45% duty, but its edges come more than 4 ns after the crossings at 98.56 MHz. That is beyond the lag of 4/14 of a ring period that the count alignment in `doc/logic.md` accepts. The drawn ring runs with about 1.07 V of swing at ss_cold, where the delays are under 2 ns.
+With a 0.5 V swing at ss_cold the level shifter still gives a clean CK near 45% duty, but its edges come more than 4 ns after the crossings at 98.56 MHz. That is beyond the lag of 4/14 of a ring period that the count alignment in `doc/logic.md` accepts. The transistor ring runs with about 1.07 V of swing at ss_cold, where the delays are under 2 ns.
 
-The drawn ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. At ss_cold a bottom crossing sits near 0.55 V, where the sampler inputs are nearly off and a bit can be decided late. The run below shows it, and `doc/failures/saff-bottom-crossing.md` describes it. It is not fixed.
+The transistor ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. At ss_cold a bottom crossing sits near 0.55 V, where the sampler inputs are nearly off and a bit can be decided late. The run below shows it, and `doc/failures/saff-bottom-crossing.md` describes it. It is not fixed.
 
 ```
 signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.0 --at cycles=24.125 --at edgestages=1.4,1.1 -j 2 --out build/signoff/sampler_sharp
