@@ -24,15 +24,15 @@ Every figure below is from the transistor schematics (xschem netlists with estim
 | Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 at tt) | 50.2 MHz | 50.4 MHz | 46.5 MHz | ring |
 | Input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 7.70 | 6.99 | 8.78 | noise |
 | The same with the ring estimate of 4 uVrms (stretch) | at most 10 uVrms | 8.68 | 8.05 | 9.65 | noise |
-| Supply sensitivity, worst of 8 mismatch samples (`supply_sensitivity`) | at most 1% of FS deviation | 0.055% | not run here | not run here | supply |
+| Supply sensitivity, worst of 8 mismatch samples (`supply_sensitivity`) | at most 1% of FS deviation | 0.046% | 0.074% | 0.026% | supply |
 | Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 432.6 uA, analog only | | | levels |
 | Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels |
-| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | RAMP_FIGURE | | | ramp |
+| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp |
 | Start-up to bias settled and both rings running (`startup`) | at most 10 us | 2.23 us | 3.62 us | 3.73 us | startup |
 | Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | 0, 0 | | | logic (Icarus) |
 | Test-mode count, SNDR, model agreement, flow | | not built yet | | | |
 
-At tt the five levels, from -0.8 to +0.8 of full scale, read -98.75, -49.25, 0.0, 49.25 and 98.75 counts a sample, so the gain is about 0.62 counts per mV of differential input, and the analog blocks take 432.6 uA (levels, tt). The supply current does not yet include the logic, whose routed current comes with the flow.
+At tt the five levels, from -0.8 to +0.8 of full scale, read -98.75, -49.25, 0.0, 49.25 and 98.75 counts a sample, so the gain is about 0.62 counts per mV of differential input, and the analog blocks take 432.6 uA (levels, tt). Over the 100-sample ramp at tt the output runs from -122 to +122 counts and the 3-sample moving sum rises at every step (ramp, tt). The supply current does not yet include the logic, whose routed current comes with the flow.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the last line of a run is `SIGNOFF OPEN`, and `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason.
 
@@ -45,7 +45,7 @@ The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE a
 | `make channel` | builds the netlists and the logic, then runs the whole channel with its logic at typical over five DC levels and prints its counts and figures |
 | `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
 | `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
-| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (about RUN_MINUTES minutes on 8 cores) |
+| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (about an hour on 8 cores) |
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
