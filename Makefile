@@ -34,7 +34,8 @@ clean:
 
 # main job: the whole channel at typical, printing its counts
 channel: all
-	signoff sim $(CONFIG) levels --corner tt
+	signoff sim $(CONFIG) levels --corner tt --out $(BUILD)/channel
+	@grep -E '^(counts|level means)' $(BUILD)/channel/spec/levels/tt/post.log
 
 # tests of the scripts and the logic
 test: all

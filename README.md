@@ -21,7 +21,7 @@ Every figure below is from the transistor schematics (xschem netlists with estim
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 at tt) | 50.2 MHz | 50.4 MHz | 46.5 MHz | ring |
+| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 at tt) | 50.1 MHz | 50.4 MHz | 46.5 MHz | ring |
 | Input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 7.70 | 6.99 | 8.78 | noise |
 | The same with the ring estimate of 4 uVrms (stretch) | at most 10 uVrms | 8.68 | 8.05 | 9.65 | noise |
 | Supply sensitivity, worst of 8 mismatch samples (`supply_sensitivity`) | at most 1% of FS deviation | 0.046% | 0.074% | 0.026% | supply |
