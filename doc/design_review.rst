@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The main-function rows could not see a one-cycle slip of the coarse count or a dead ring.
      - High
      - ``levels.errors`` counts steps under 8 counts and samples more than 6 counts from their level's mean. The ramp's moving sum is K samples long, with K the least that lifts the mean step above 5 counts.
-     - ``dc_levels`` and ``ramp_monotonic``. The logic bench plants a half-period count slip and a swap of sides and must fail. The planted logic fault of the project comes with the faults.
+     - ``dc_levels`` and ``ramp_monotonic``. The logic bench plants a half-period count slip and a swap of sides and must fail. The planted fault ``tests/faults/count_one_edge_late.patch`` makes the alignment read one cycle high in three of the fourteen states and must fail ``dc_levels``; at tt it gave 11 errors (``signoff sim`` on a patched copy).
    * - 8
      - CI time missed 30 minutes, and single runs would pass the 30-minute run limit.
      - Medium
