@@ -45,7 +45,7 @@ The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE a
 | `make channel` | builds the netlists and the logic, then runs the whole channel with its logic at typical over five DC levels and prints its counts and figures |
 | `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
 | `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
-| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (32 minutes on 8 cores, see `doc/runtime.md`) |
+| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (32 minutes for the rows and 9 more for the planted fault on 8 cores, see `doc/runtime.md`) |
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 

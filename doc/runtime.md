@@ -15,4 +15,4 @@ Each long bench has its `minutes` from these figures, with room for a slower cor
 | logic | Icarus benches and a short cosimulation | 0.2 min | 1 | 5 |
 | testmode | stops at once until the test-mode logic exists | under 0.1 min | 3 | 30 |
 
-The spec check took 1,909 s, and `.ci/run` took 32 minutes of wall time and 96 CPU minutes in all. signoff starts the runs in the order of the rows, so the ramp starts about 5 minutes in, after the supply runs, and its single run sets the end. The ramp's 105 sample clocks are the floor of a whole run, and the XSPICE time-step effect described in the failure note is the main cost left to remove.
+The spec check took 1,909 s, and `.ci/run` took 32 minutes of wall time and 96 CPU minutes in all. The planted logic fault, added after that run, reruns levels at the three corners in 521 s, and the next `.ci/run` took 40 minutes and 114 CPU minutes. signoff starts the runs in the order of the rows, so the ramp starts about 5 minutes in, after the supply runs, and its single run sets the end. The ramp's 105 sample clocks are the floor of a whole run, and the XSPICE time-step effect described in the failure note is the main cost left to remove.
