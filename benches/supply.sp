@@ -55,6 +55,8 @@ let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
 meas tran tn_pos trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
 let fdiff_mhz = 20 / tp_pos / 1e6 - 20 / tn_pos / 1e6
+let fp_mhz = 20 / tp_pos / 1e6
+let fn_mhz = 20 / tn_pos / 1e6
 
 * -FS at 1.8 V
 alter vinp dc=0.2
@@ -65,6 +67,8 @@ let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
 meas tran tn_neg trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
 let fdiff_mhz = 20 / tp_neg / 1e6 - 20 / tn_neg / 1e6
+let fp_mhz = 20 / tp_neg / 1e6
+let fn_mhz = 20 / tn_neg / 1e6
 
 * differential frequencies, MHz, from the four transients in order
 let fdiff_low_mhz = tran1.fdiff_mhz
@@ -72,5 +76,18 @@ let fdiff_high_mhz = tran2.fdiff_mhz
 let deviation_mhz = (tran3.fdiff_mhz - tran4.fdiff_mhz) / 2
 let shift_pct = 100 * abs(fdiff_high_mhz - fdiff_low_mhz) / deviation_mhz
 print fdiff_low_mhz fdiff_high_mhz deviation_mhz shift_pct
+
+* offset before correction, in counts a 2.048 MHz sample and in % of the full-scale deviation
+let offset_low_counts = 14 * fdiff_low_mhz / 2.048
+let offset_high_counts = 14 * fdiff_high_mhz / 2.048
+let offset_low_pct = 100 * fdiff_low_mhz / deviation_mhz
+let offset_high_pct = 100 * fdiff_high_mhz / deviation_mhz
+print offset_low_counts offset_high_counts offset_low_pct offset_high_pct
+
+* full-scale gain of each side in counts a sample, ring P rising with the input
+let gain_p_counts = 14 * (tran3.fp_mhz - tran4.fp_mhz) / 2 / 2.048
+let gain_n_counts = 14 * (tran4.fn_mhz - tran3.fn_mhz) / 2 / 2.048
+let gain_mismatch_pct = 200 * (gain_p_counts - gain_n_counts) / (gain_p_counts + gain_n_counts)
+print gain_p_counts gain_n_counts gain_mismatch_pct
 .endc
 .end
