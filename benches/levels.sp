@@ -24,9 +24,10 @@ vinn srcn 0 pwl(0 {0.3 + 0.4*fs_diff} {t1} {0.3 + 0.4*fs_diff} {t1 + step} {0.3 
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-* sample clock and reset from the logic domain
-vclk clkgen 0 pulse(0 {vdd} {edge0} 100p 100p {ts/2 - 100p} {ts})
-rclk clkgen clks 50
+* sample clock and reset from the logic domain; clkedge and clkres slow the clock for the cosimulation case
+.param clkedge=100p clkres=50
+vclk clkgen 0 pulse(0 {vdd} {edge0} {clkedge} {clkedge} {ts/2 - clkedge} {ts})
+rclk clkgen clks {clkres}
 vrst rst_n 0 pwl(0 0 150n 0 150.1n {vdd})
 
 * test mode off
@@ -59,12 +60,15 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) i(vdd)
 
-* a looser reltol halves the timepoints and moves the ring period by 0.2%
-.options klu reltol=2e-3
+* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
+* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
+.options klu reltol=2e-3 method=gear
 .tran 1n 14.1u
 
 .control
 set num_threads=1
+* the bridges force trtol to 1 unless it is set back here
+set xtrtol=7
 run
 rusage tranpoints trantime
 meas tran isupply avg i(vdd) from=1.5648u to=13.772u

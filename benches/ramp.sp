@@ -52,12 +52,15 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
-* a looser reltol halves the timepoints and moves the ring period by 0.2%
-.options klu reltol=2e-3
+* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
+* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
+.options klu reltol=2e-3 method=gear
 .tran 1n 51.2u
 
 .control
 set num_threads=1
+* the bridges force trtol to 1 unless it is set back here
+set xtrtol=7
 run
 rusage tranpoints trantime
 linearize v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)

@@ -28,9 +28,19 @@ proc fill {template path map} {
     close $channel
 }
 
+# An error line or a co-simulator that lost its ports voids the run
 proc ngspice {folder deck log} {
-    if {[catch {exec ngspice -b [file join $folder $deck] > [file join $folder $log] 2>@1} message]} {
-        fail "ngspice $deck failed, see [file join $folder $log]: [lindex [split $message \n] end]"
+    set path [file join $folder $log]
+    if {[catch {exec ngspice -b [file join $folder $deck] > $path 2>@1} message]} {
+        fail "ngspice $deck failed, see $path: [lindex [split $message \n] end]"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|mismatched XSPICE/co-simulator|time reversal} $line]} {
+            fail "ngspice $deck: [string trim $line] (see $path)"
+        }
     }
 }
 
@@ -44,9 +54,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     }
 }
 set folder $env(SIGNOFF_DIR)
+cd $folder
 set levels [dict get $mode levels]
 set din1 [lindex $levels end]
 set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
+    @LOGIC@ [file join $folder logic.spice] \
     @LEVELS@ $levels @DIN0@ [lindex $levels 0] @DIN1@ $din1 @CLOCKS@ [dict get $mode clocks]]
 
 # reference: rings and transconductor alone, at tolerances that hold their relative phase
@@ -60,7 +72,9 @@ if {[catch {drift::figures [file join $folder ref.log] $names} reference]} {
     fail $reference
 }
 
-# whole channel with its logic, at the channel benches' tolerances
+# whole channel with its logic, at the channel benches' tolerances; d_cosim finds
+# the compiled logic through $ROOT, which signoff fills in for its own decks only
+fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
 fill [file join $root benches smallinput_chan.sp] [file join $folder chan.sp] $map
 ngspice $folder chan.sp chan.log
 if {[catch {

@@ -3,7 +3,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/channel.spice
-.include @ROOT@/spice/logic.spice
+.include @LOGIC@
 
 .param ts=488.28125n
 .param edge0=100n
@@ -53,12 +53,14 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
-* the channel benches' own tolerances, which this bench holds to the reference
-.options klu reltol=2e-3
+* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
+* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
+.options klu reltol=2e-3 method=gear
 .tran 1n {tstop}
 
 .control
 set num_threads=1
+* the bridges force trtol to 1 unless it is set back here
 set xtrtol=7
 run
 rusage tranpoints trantime

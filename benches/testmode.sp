@@ -33,12 +33,15 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 .save v(clks) v(sclk) v(so) v(test) v(ckp) v(ckn)
 
-* a looser reltol halves the timepoints and moves the ring period by 0.2%
-.options klu reltol=2e-3
+* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
+* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
+.options klu reltol=2e-3 method=gear
 .tran 1n {edge0 + 68*ts + 40*sclk_period}
 
 .control
 set num_threads=1
+* the bridges force trtol to 1 unless it is set back here
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -13,8 +13,10 @@ ain [%vd(CLKS VSS) %vd(RST_N VSS)
 + ckp_d ckn_d] logic_in
 
 * logic, one input and one output vector in node order, first node on the top bit
+* Outputs leave 1 ns after the logic acts. With 100 ps, d_cosim cut the analog step to
+* the logic's time, and a step rejected after that sent Icarus back in time (slow CLKS edges).
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trovco_cosim.vvp"]
-+ delay=100p queue_size=512
++ delay=1n queue_size=512
 acore [clks_d rst_n_d dp0_d dp1_d dp2_d dp3_d dp4_d dp5_d dp6_d dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d
 + ckp_d ckn_d]
 + [out0_d out1_d out2_d out3_d out4_d out5_d out6_d out7_d out8_d out9_d out10_d out11_d valid_d]

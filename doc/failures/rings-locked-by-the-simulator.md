@@ -1,0 +1,16 @@
+# Rings locked together by the simulator
+
+The whole-channel decks read small differences between the two rings as zero. At tt, with the levels deck's settings (trapezoidal rule, `reltol=2e-3`, 1 ns step, trtol forced to 1 by the XSPICE bridges), 0.1% and 0.5% of full scale gave 1 and 17 counts over 36 samples, where the rings' own frequency difference gives 4.4 and 22.2. The two rings share one time grid, and the truncation error that each ring picks up depends on where the other ring's edges put the time points. That error works like a weak coupling that depends on their relative phase, so two rings whose frequencies differ by less than the lock range run at one frequency. The circuit is not at fault: the rings with their transconductor and no logic, at `reltol=1e-3` and a 0.2 ns step, read 17.8 and 90.4 kHz at those inputs, in proportion, and a run at `reltol=1e-4` and a 0.05 ns step agreed within 1 kHz.
+
+We searched the settings with the `smallinput` bench at tt (`signoff sim` on a clone of the landed circuit, 2026-12-22). Over 36 samples the expected counts were 4.4 and 22.2.
+
+| Method, reltol, step | 0.1% | 0.5% | CPU s a sample clock |
+|---|---|---|---|
+| trapezoidal, 2e-3, 0.5 ns, `xtrtol=7` | 0 | 5 | 7.7 |
+| trapezoidal, 1e-3, 0.2 ns, `xtrtol=7` | 4 | 22 | 13.5 |
+| gear, 4e-3, 1 ns, `xtrtol=7` | 0 | 0 | 6.4 |
+| gear, 3e-3, 1 ns, `xtrtol=7` | -1 | 1 | 12.6 |
+| gear, 2e-3, 2 ns, `xtrtol=7` | 0 | 0 | 12.3 |
+| gear, 2e-3, 1 ns, `xtrtol=7` | 4 | 22 | 12.1 |
+
+The CPU figures were taken on a machine running six other simulations. Every whole-channel deck (levels, ramp, testmode, smallinput) now runs gear at `reltol=2e-3` with a 1 ns step and `set xtrtol=7`, which is the loosest setting that held the relative phase. The rows `small_input` and `small_input_mismatch` keep it so at every corner: each runs the rings and transconductor alone at the reference tolerances, then the whole channel, and fails when the channel's count over 36 samples departs from the reference by more than 2 counts. Note how sharp the edge is. At `reltol=3e-3` the rings were fully locked, so a change to the channel that speeds the rings or sharpens their edges must be checked against these rows again.
