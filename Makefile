@@ -10,9 +10,9 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL        := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl channel test signoff headroom clean
+.PHONY: all netlists rtl channel test signoff headroom clean layout layout-png crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -28,6 +28,20 @@ rtl: $(BUILD)/rtl/trovco_cosim.vvp
 $(BUILD)/rtl/trovco_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(filter-out rtl/%_tb.sv,$(RTL))
+
+# ring layout in Magic, and its picture
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ring.mag
+
+$(BUILD)/layout/ring.mag: layout/ring.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
+
+layout-png: doc/ring_layout.png
+
+doc/ring_layout.png: layout/ring_png.py $(BUILD)/layout/ring.mag
+	$(or $(PYTHON_EXE),python3) layout/ring_png.py $(BUILD)/layout/ring.gds $@
 
 clean:
 	rm -rf $(BUILD)
@@ -47,3 +61,16 @@ headroom: netlists
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the supply, temperature and
+# process ranges, outside CI; doc/crossings.md records what they print
+CROSSINGS  := ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh
+JOBS       ?= 4
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for bench in headroom ring sampler startup noise; do \
+		signoff sim signoff/crossings/trovco_crossings.toml $$bench --corner $(CROSSINGS) \
+			-j $(JOBS) --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || exit 1; \
+		cat $(BUILD)/crossings/$$bench.log; \
+	done

@@ -30,9 +30,9 @@ xgm vdd 0 vbp gp gn drp drn gm
 xmirp drn railp 0 ring_mirror
 xmirn drp railn 0 ring_mirror
 
-* bottom rails where the rings run them, VDD - 0.8 V
-vrailp railp 0 {vdd-0.8}
-vrailn railn 0 {vdd-0.8}
+* bottom rails where the rings run them at their largest swing, VDD - 1.1 V
+vrailp railp 0 {vdd-1.1}
+vrailn railn 0 {vdd-1.1}
 
 * wire loads as in the channel
 cgp gp 0 8f
@@ -41,10 +41,9 @@ cdrp drp 0 12f
 cdrn drn 0 12f
 cvbp vbp 0 15f
 
-.save v(vdd) v(drp) v(drn) v(railp) v(railn) v(xgm.sp) v(xgm.sn)
+.save v(vdd) v(drp) v(drn) v(railp) v(railn) v(xgm.sp) v(xgm.sn) i(vrailp)
 .save @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xgm.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xmirp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmirn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save i(vdd) @m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xgm.xmtn.msky130_fd_pr__pfet_01v8[id]
 .save @m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
 
@@ -64,9 +63,6 @@ let dioden_vgs = v(drp)
 let diodep = v(xgm.sn) - abs(@m.xgm.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(drn)
 let dioden = v(xgm.sp) - abs(@m.xgm.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(drp)
 
-* sinks at the rail voltage
-let sinkp = v(railp) - abs(@m.xmirp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sinkn = v(railn) - abs(@m.xmirn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 
 * tail and bias currents at zero input, and the INN drain's move at +FS
 let tails = abs(@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xgm.xmtn.msky130_fd_pr__pfet_01v8[id])
@@ -96,10 +92,26 @@ foreach point mfs m6db zero p6db pfs
   echo "diodep_vgs_$point = $&value"
   let value = dioden_vgs[index]
   echo "dioden_vgs_$point = $&value"
-  let value = sinkp[index]
-  echo "sinkp_margin_$point = $&value"
-  let value = sinkn[index]
-  echo "sinkn_margin_$point = $&value"
   let index = index + 1
 end
+
+* Knee of ring P's sink at +FS: the rail voltage at which its current falls 1% under the
+* straight line through its current at the running rail and 0.1 V above. The model's vdsat
+* of the native sink reads half a volt in weak inversion, so we measure the knee instead.
+let rail = v(railp)[4]
+set railvalue = $&rail
+let railabove = rail + 0.1
+set abovevalue = $&railabove
+alter vin dc=0.2
+dc vrailp 0.02 1.5 0.01
+let isinkp = -i(vrailp)
+meas dc inow find isinkp at=$railvalue
+meas dc iabove find isinkp at=$abovevalue
+let slope = (iabove - inow)/0.1
+let shortfall = isinkp - 0.99*(inow + slope*(v(railp) - $railvalue))
+meas dc knee when shortfall=0 cross=1
+let sinkp_margin_pfs = $railvalue - knee
+echo "sinkp_knee_pfs = $&knee"
+echo "sinkp_margin_pfs = $&sinkp_margin_pfs"
 .endc
+.end
