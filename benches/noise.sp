@@ -33,9 +33,11 @@ xshn_low gn vdd 0 vdd vdd 0 tgate
 xbias vdd 0 vbp bias
 xgm vdd 0 vbp gp gn drp drn gm
 
-* ring P takes the INN drain
-xmirp drn railp 0 ring_mirror
-xmirn drp railn 0 ring_mirror
+* ring P takes the INN drain; the 0 V sources read each diode's current
+vdiodep drn diodep 0
+vdioden drp dioden 0
+xmirp diodep railp 0 ring_mirror
+xmirn dioden railn 0 ring_mirror
 
 * bottom rails held where the rings run them, VDD - 0.8 V (Vring 0.8 V)
 vrailp railp 0 {vdd-0.8}
@@ -56,10 +58,15 @@ hn outn 0 vrailn 1
 noise v(outp,outn) vin dec 20 20 20k
 setplot noise2
 let irn = inoise_total*1e6
-
-* ngspice has no periodic noise analysis, so the rings' share is an estimate of 4 uVrms
-let ring = 4
-let total = sqrt(irn^2 + ring^2)
 echo "irn_uvrms = $&irn"
-echo "irn_total_uvrms = $&total"
+
+* rest current of each ring's mirror diode and their differential gain
+op
+let diode_p_ua = i(vdiodep)*1e6
+let diode_n_ua = i(vdioden)*1e6
+echo "diode_p_ua = $&diode_p_ua"
+echo "diode_n_ua = $&diode_n_ua"
+ac lin 1 1k 1k
+let gm_diff = mag(i(vdiodep) - i(vdioden))*1e6
+echo "gm_diff_ua_per_v = $&gm_diff"
 .endc

@@ -5,13 +5,16 @@
 * ring swing, ring cycles per sample clock, edge time in stage delays and the ring's drive
 * 48.125 cycles (98.56 MHz) moves the sampling instant 1.75 phase states a sample,
 * so eight samples see eight states at four positions within a state
-.param vring=0.8 cycles=48.125 edgestages=2 fs=2.048e6 rring=3k
+* rring and cring stand for the drive and the own node capacitance of a drawn ring phase. They are
+* set so that a sample edge kicks a flat phase about as far, and for as long, as on the drawn ring.
+.param vring=0.8 cycles=48.125 edgestages=2 fs=2.048e6 rring=2.5k cring=140f tmax=200p
 .param tring={1/(cycles*fs)} tedge={tring*edgestages/14} tfirst=40n nsample=8
 .csparam tring={tring}
 .csparam tclk={1/fs}
 .csparam tfirst={tfirst}
 .csparam nsample={nsample}
 .csparam rsrc={rring}
+.csparam cown={cring}
 
 vdd vdd 0 {vdd}
 vsense vdd vddread 0
@@ -31,6 +34,13 @@ r3 s3 ph3 {rring}
 r4 s4 ph4 {rring}
 r5 s5 ph5 {rring}
 r6 s6 ph6 {rring}
+cr0 ph0 0 {cring}
+cr1 ph1 0 {cring}
+cr2 ph2 0 {cring}
+cr3 ph3 0 {cring}
+cr4 ph4 0 {cring}
+cr5 ph5 0 {cring}
+cr6 ph6 0 {cring}
 
 * sample clock from the logic domain, 100 ps edges through its driver
 vclk clkgen 0 pulse(0 {vdd} {tfirst} 100p 100p {1/(2*fs)-100p} {1/fs})
@@ -56,63 +66,36 @@ cck ck 0 5f
 .save v(xdut.xs0.xp) v(xdut.xs0.xn) v(xdut.xs1.xp) v(xdut.xs1.xn) v(xdut.xs2.xp) v(xdut.xs2.xn)
 .save v(xdut.xs3.xp) v(xdut.xs3.xn) v(xdut.xs4.xp) v(xdut.xs4.xn) v(xdut.xs5.xp) v(xdut.xs5.xn)
 .save v(xdut.xs6.xp) v(xdut.xs6.xn)
-.tran 50p {tfirst+(nsample-1)/fs+450n}
+.tran 50p {tfirst+(nsample-1)/fs+450n} 0 {tmax}
 
 .control
 set num_threads=1
 run
+rusage tranpoints trantime
+
+* waveforms for the code check in benches/sampler.tcl
+let xp0 = v(xdut.xs0.xp)
+let xp1 = v(xdut.xs1.xp)
+let xp2 = v(xdut.xs2.xp)
+let xp3 = v(xdut.xs3.xp)
+let xp4 = v(xdut.xs4.xp)
+let xp5 = v(xdut.xs5.xp)
+let xp6 = v(xdut.xs6.xp)
+let xn0 = v(xdut.xs0.xn)
+let xn1 = v(xdut.xs1.xn)
+let xn2 = v(xdut.xs2.xn)
+let xn3 = v(xdut.xs3.xn)
+let xn4 = v(xdut.xs4.xn)
+let xn5 = v(xdut.xs5.xn)
+let xn6 = v(xdut.xs6.xn)
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(vdd) v(clks) v(s0) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) xp0 xp1 xp2 xp3 xp4 xp5 xp6 xn0 xn1 xn2 xn3 xn4 xn5 xn6
 
 let half = v(vdd)[0]/2
 let swing = vecmax(v(s0)) - vecmin(v(s0))
-let margin = 0.1*swing
 let npoint = length(time)
-
-* differences that the samplers see, and the lower of each sampler's sense nodes
 let dv0 = v(ph0) - v(ph1)
-let dv1 = v(ph1) - v(ph2)
-let dv2 = v(ph2) - v(ph3)
-let dv3 = v(ph3) - v(ph4)
-let dv4 = v(ph4) - v(ph5)
-let dv5 = v(ph5) - v(ph6)
-let dv6 = v(ph6) - v(ph0)
-let sense0 = (v(xdut.xs0.xp) + v(xdut.xs0.xn) - abs(v(xdut.xs0.xp) - v(xdut.xs0.xn)))/2
-let sense1 = (v(xdut.xs1.xp) + v(xdut.xs1.xn) - abs(v(xdut.xs1.xp) - v(xdut.xs1.xn)))/2
-let sense2 = (v(xdut.xs2.xp) + v(xdut.xs2.xn) - abs(v(xdut.xs2.xp) - v(xdut.xs2.xn)))/2
-let sense3 = (v(xdut.xs3.xp) + v(xdut.xs3.xn) - abs(v(xdut.xs3.xp) - v(xdut.xs3.xn)))/2
-let sense4 = (v(xdut.xs4.xp) + v(xdut.xs4.xn) - abs(v(xdut.xs4.xp) - v(xdut.xs4.xn)))/2
-let sense5 = (v(xdut.xs5.xp) + v(xdut.xs5.xn) - abs(v(xdut.xs5.xp) - v(xdut.xs5.xn)))/2
-let sense6 = (v(xdut.xs6.xp) + v(xdut.xs6.xn) - abs(v(xdut.xs6.xp) - v(xdut.xs6.xn)))/2
-
-* Each word is read 400 ns after its edge, so slow decisions near a crossing have settled.
-* Bits within 10% of the swing of a crossing may go either way and are not counted.
-let errors = 0
-let checked = 0
-let decide = 0
-let resolve = 0
-let n = 0
-while n < nsample
-  let tn = tfirst + 50p + n*tclk
-  let tread = tn + 400n
-  foreach k 0 1 2 3 4 5 6
-    meas tran dvnow find dv$k at=$&tn > /dev/null
-    meas tran dnow find v(d$k) at=$&tread > /dev/null
-    let late = time + (1 - (time ge tn)*(sense$k lt half))
-    let delay = vecmin(late) - tn
-    if delay > resolve
-      let resolve = delay
-    end
-    if abs(dvnow) > margin
-      let checked = checked + 1
-      if (dvnow > 0) ne (dnow > half)
-        let errors = errors + 1
-      end
-      if delay > decide
-        let decide = delay
-      end
-    end
-  end
-  let n = n + 1
-end
 
 * level shifter over 20 ring cycles while CLKS is high
 let tq0 = tfirst + tclk + 20n
@@ -147,7 +130,7 @@ meas tran iall avg i(vsense) from=$&tall0 to=$&tall1 > /dev/null
 meas tran iquiet avg i(vsense) from=$&tquiet0 to=$&tquiet1 > /dev/null
 
 * phase load: charge through the source impedance over a rising edge and the flat top after it,
-* once with CLKS high and once with CLKS low
+* once with CLKS high and once with CLKS low, less the ring's own part
 compose offset values 0 0.5 0 0.5 0 0.5 0
 let cmin = 1
 let cmax = 0
@@ -159,7 +142,7 @@ foreach k 0 1 2 3 4 5 6
   let ta = start + tring*(floor((tquiet0 - start)/tring) + 1)
   let tb = ta + tring/2
   meas tran charge integ idrive$k from=$&ta to=$&tb > /dev/null
-  let cload = charge/swing
+  let cload = charge/swing - cown
   if cload < cmin
     let cmin = cload
   end
@@ -169,7 +152,7 @@ foreach k 0 1 2 3 4 5 6
   let ta = start + tring*(floor((tquiet0 + tclk/2 - start)/tring) + 1)
   let tb = ta + tring/2
   meas tran charge integ idrive$k from=$&ta to=$&tb > /dev/null
-  let cload = charge/swing
+  let cload = charge/swing - cown
   if cload < creset_min
     let creset_min = cload
   end
@@ -179,15 +162,19 @@ foreach k 0 1 2 3 4 5 6
 end
 
 * kickback: phases that are flat around a sample edge, against their source
+* The source must be flat from 4 ns before the edge, so that the phase has settled on cring.
 let kick = 0
+let nflat = 0
 let n = 0
 while n < nsample
   let tk0 = tfirst + n*tclk - 200p
   let tk1 = tk0 + 1.2n
+  let tsettle = tk0 - 3.8n
   foreach k 0 1 2 3 4 5 6
-    meas tran slow min v(s$k) from=$&tk0 to=$&tk1 > /dev/null
-    meas tran shigh max v(s$k) from=$&tk0 to=$&tk1 > /dev/null
+    meas tran slow min v(s$k) from=$&tsettle to=$&tk1 > /dev/null
+    meas tran shigh max v(s$k) from=$&tsettle to=$&tk1 > /dev/null
     if shigh - slow < 1m
+      let nflat = nflat + 1
       let deviation = abs(v(ph$k) - v(s$k))
       meas tran dmax max deviation from=$&tk0 to=$&tk1 > /dev/null
       if dmax > kick
@@ -198,10 +185,6 @@ while n < nsample
   let n = n + 1
 end
 
-let code_errors = errors
-let code_bits_checked = checked
-let t_decide_ns = decide*1e9
-let t_resolve_ns = resolve*1e9
 let ck_duty_pct = ckduty*100
 let ck_swing_pct = (ckhighest - cklow)/v(vdd)[0]*100
 let ck_edge_errors = abs(ckedges - 40)
@@ -213,7 +196,6 @@ let c_phase_max_ff = cmax*1e15
 let c_phase_reset_min_ff = creset_min*1e15
 let c_phase_reset_max_ff = creset_max*1e15
 let kick_mv = kick*1e3
-print code_errors code_bits_checked t_decide_ns t_resolve_ns
 print ck_duty_pct ck_swing_pct ck_edge_errors
 if ckrise > 0
   let ck_rise_delay_ns = (ckrise - xrise)*1e9
@@ -228,6 +210,11 @@ else
   echo "no CK falling edge after the PH0/PH1 crossing"
 end
 print idd_ua idd_between_edges_ua idd_saff_ua
-print c_phase_min_ff c_phase_max_ff c_phase_reset_min_ff c_phase_reset_max_ff kick_mv
+print c_phase_min_ff c_phase_max_ff c_phase_reset_min_ff c_phase_reset_max_ff
+if nflat > 0
+  print kick_mv
+else
+  echo "no phase flat around a sample edge, kickback not measured"
+end
 .endc
 .end

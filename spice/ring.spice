@@ -12,7 +12,4 @@ xstage3 VDD VSS RL PH2 P2 N2 PH3 P3 N3 ring_stage
 xstage4 VDD VSS RL PH3 P3 N3 PH4 P4 N4 ring_stage
 xstage5 VDD VSS RL PH4 P4 N4 PH5 P5 N5 ring_stage
 xstage6 VDD VSS RL PH5 P5 N5 PH6 P6 N6 ring_stage
-
-* bottom rail wire, seven stages long
-crl RL VSS 5f
 .ends ring

@@ -19,8 +19,4 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=SINK}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {1:1 sink, the ring's starving device, drawn beside MD} 790 -20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 300 0 0 {name=CG m=1 value=10f}
-C {devices/lab_pin.sym} 0 270 0 1 {name=l9 sig_type=std_logic lab=IIN}
-C {devices/lab_pin.sym} 0 330 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {gate line, diode to sink, 10 fF} 40 290 0 0 0.15 0.15 {}
+T {1:1 sink, the ring's starving device, interdigitated with MD} 790 -20 0 0 0.15 0.15 {}

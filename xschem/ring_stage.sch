@@ -13,7 +13,6 @@ T {outer P: mostly on, gate near RL} 120 -220 0 0 0.2 0.2 {}
 T {inner P: equal to outer, as in the reference cell} 120 -110 0 0 0.2 0.2 {}
 T {inner N: same W/L as P, Vring sets the balance} 120 60 0 0 0.2 0.2 {}
 T {outer N: mostly on, gate near VDD} 120 170 0 0 0.2 0.2 {}
-T {wire loads, estimated} 360 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -340 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -310 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -280 0 0 {name=p3 lab=RL}
@@ -43,13 +42,3 @@ C {devices/lab_pin.sym} 100 140 0 1 {name=l13 lab=NOUT}
 C {devices/lab_pin.sym} 60 170 0 0 {name=l14 lab=PIN}
 C {devices/lab_pin.sym} 100 170 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 100 200 0 1 {name=l16 lab=RL}
-C {devices/capa.sym} 400 30 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 400 0 0 1 {name=l17 lab=OUT}
-C {devices/lab_pin.sym} 400 60 0 1 {name=l18 lab=VSS}
-T {phase wire to the next stage and the samplers} 420 20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 500 30 0 0 {name=C2 m=1 value=1f}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l19 lab=POUT}
-C {devices/lab_pin.sym} 500 60 0 1 {name=l20 lab=VSS}
-C {devices/capa.sym} 600 30 0 0 {name=C3 m=1 value=1f}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l21 lab=NOUT}
-C {devices/lab_pin.sym} 600 60 0 1 {name=l22 lab=VSS}

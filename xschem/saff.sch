@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM sampler with NOR latch} -320 -400 0 0 0.3 0.3 {}
+T {StrongARM sampler with NMOS and PMOS inputs and NOR latch} -320 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -220 0 0 {name=p3 lab=CLK}
@@ -152,6 +152,86 @@ C {devices/lab_pin.sym} 680 1300 0 0 {name=l90 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1300 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {as MQN1} 790 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -150 0 0 {name=MCKP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -180 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 -150 0 0 {name=l202 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 2120 -120 0 1 {name=l203 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2120 -150 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {clock inverter for the PMOS side, skewed so CLKB falls early} 2190 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MCKN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l205 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l206 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {wide, so AP and AN are released soon after CLK rises} 2190 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=MPIP W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l210 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l211 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {lvt PMOS input for crossings near the bottom of the swing, shortest lvt PMOS; 0.42 um was too weak at ss_cold} 2190 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MPIN W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 270 0 1 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l214 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2820 330 0 1 {name=l215 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 2820 300 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {as MPIP} 2890 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=MSP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 120 0 1 {name=l217 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 2080 150 0 0 {name=l218 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=l219 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {switch on the drain side, so SP stays at VDD in reset and draws no current} 2190 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=MSN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 120 0 1 {name=l221 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 2780 150 0 0 {name=l222 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2820 180 0 1 {name=l223 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 2820 150 0 1 {name=l224 sig_type=std_logic lab=VDD}
+T {as MSP} 2890 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=MRAP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -180 0 1 {name=l225 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 2780 -150 0 0 {name=l226 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2820 -120 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 -150 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {holds AP at VSS while CLK is low, minimum size} 2890 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MRAN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l229 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l230 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {as MRAP} 2890 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MHP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l233 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l234 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {folds the PMOS side onto DP: the lower INN charges AN first and pulls DP down; lvt to start early} 2190 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 800 0 0 {name=MHN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=l237 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l238 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {as MHP, AP onto DN} 2890 780 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 760 0 0 {name=CSP m=1 value=0.2f}
+C {devices/lab_pin.sym} 1400 730 0 1 {name=l241 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1400 790 0 1 {name=l242 sig_type=std_logic lab=VSS}
+T {shared diffusion} 1440 750 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1650 760 0 0 {name=CSN m=1 value=0.2f}
+C {devices/lab_pin.sym} 1650 730 0 1 {name=l243 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1650 790 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {shared diffusion} 1690 750 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1900 760 0 0 {name=CAP m=1 value=0.5f}
+C {devices/lab_pin.sym} 1900 730 0 1 {name=l245 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 1900 790 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {to MHN} 1940 750 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2150 1060 0 0 {name=CAN m=1 value=0.5f}
+C {devices/lab_pin.sym} 2150 1030 0 1 {name=l247 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 2150 1090 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {to MHP} 2190 1050 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 1060 0 0 {name=CCKB m=1 value=0.5f}
+C {devices/lab_pin.sym} 2400 1030 0 1 {name=l249 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 2400 1090 0 1 {name=l250 sig_type=std_logic lab=VSS}
+T {to the switches and resets} 2440 1050 0 0 0.15 0.15 {}
 T {wire loads, estimated from a compact cell} 1400 470 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 560 0 0 {name=CT m=1 value=1f}
 C {devices/lab_pin.sym} 1400 530 0 1 {name=l93 sig_type=std_logic lab=TAIL}

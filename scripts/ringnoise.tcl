@@ -1,0 +1,376 @@
+# Phase noise of a starved ring from its impulse sensitivity and its devices' noise
+
+set ::ringnoise_dir [file dirname [file normalize [info script]]]
+source [file join $::ringnoise_dir isf.tcl]
+source [file join $::ringnoise_dir spectrum.tcl]
+
+namespace eval ::ringnoise {
+    variable root [file dirname $::ringnoise_dir]
+
+    # Stage 0 of each ring: its leaf cell's ports in order, the transient net
+    # on each port, and each device as source, drain and the sense ports whose
+    # noise powers add (first) or come off (the rest) to give its own.
+    variable rings [dict create \
+        cascode {
+            subckt ring
+            includes {}
+            start ".ic v(xdut.p0)={vdd}"
+            stage ring_stage
+            ports {vdd 0 rl in pin nin out pout nout}
+            nets {vdd vdd rl xdut.rl in ph6 pin xdut.p6 nin xdut.n6 out ph0 pout xdut.p0 nout xdut.n0}
+            devices {
+                outer_p {source vdd drain pout sense {vdd}}
+                inner_p {source pout drain out sense {pout vdd}}
+                inner_n {source nout drain out sense {nout rl}}
+                outer_n {source rl drain nout sense {rl}}
+            }
+        } \
+        plain {
+            subckt plain_ring
+            includes {spice/plain_ring.spice}
+            start ".ic v(ph0)={vdd}"
+            stage plain_stage
+            ports {vdd 0 rl in out}
+            nets {vdd vdd rl xdut.rl in ph6 out ph0}
+            devices {
+                p {source vdd drain out sense {vdd}}
+                n {source rl drain out sense {rl}}
+            }
+        }]
+
+    # Injection pulse: 10 ps ramps around a 40 ps top, so its charge is 50 ps times its height
+    variable ramp 10e-12
+    variable top 40e-12
+    variable noise_sweep "dec 5 10 1e9"
+    variable step 0.2n
+    variable settle_time 0.4e-6
+}
+
+proc ::ringnoise::ring {name} {
+    variable rings
+    if {![dict exists $rings $name]} {
+        error "unknown ring \"$name\", expected [join [dict keys $rings] { or }]"
+    }
+    return [dict get $rings $name]
+}
+
+# ngspice start-up file of a run folder, as signoff writes for its own decks
+proc ::ringnoise::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+}
+
+# Runs one deck in the folder and returns its log. Any error line voids the run.
+proc ::ringnoise::ngspice {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    set code [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$code} {
+        error "ngspice $name failed: $message (see $log)"
+    }
+    if {[catch {check_log $output} message]} {
+        error "ngspice $name: $message (see $log)"
+    }
+    return $output
+}
+
+# An ngspice log must hold no error line and no failed measure
+proc ::ringnoise::check_log {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {=\s*failed\s*$} $line]} {
+            error [string trim $line]
+        }
+    }
+}
+
+# Value printed as "name = number" on a line of its own, which must appear exactly once
+proc ::ringnoise::figure {text name} {
+    set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $found] != 2} {
+        error "[expr {[llength $found] / 2}] lines of $name, expected one"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "$name \"$value\" is not a number"
+    }
+    return $value
+}
+
+# Deck lines shared by every transient of a ring: models, cells, supply, bias
+# current, the ring with its readout, and its start
+proc ::ringnoise::ring_deck {title name current clocks} {
+    variable root
+    global env
+    set ring [ring $name]
+    set text "* $title\n"
+    append text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    foreach file [dict get $ring includes] {
+        append text ".include [file join $root $file]\n"
+    }
+    append text ".include [file join $root spice readout.spice]\n\n"
+    append text "vdd vdd 0 {vdd}\nibias vdd iin $current\n"
+    append text "xdut vdd 0 iin ph0 ph1 ph2 ph3 ph4 ph5 ph6 [dict get $ring subckt]\n"
+    if {$clocks} {
+        append text "vclk clkgen 0 pulse(0 {vdd} 100n 100p 100p 244.04n 488.28n)\nrclk clkgen clks 50\n"
+        append text "xread vdd 0 clks ph0 ph1 ph2 ph3 ph4 ph5 ph6 d0 d1 d2 d3 d4 d5 d6 ck readout\n"
+    } else {
+        append text "xread vdd 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 d0 d1 d2 d3 d4 d5 d6 ck readout\n"
+    }
+    append text "[dict get $ring start]\n"
+    return $text
+}
+
+# Rest period with the samplers clocked, as the ring bench runs it:
+# ten periods of PH0 - PH1 from 0.5 us
+proc ::ringnoise::rest_period {folder name current {label rest}} {
+    variable step
+    set text [ring_deck "$name ring at $current A, samplers clocked" $name $current 1]
+    append text "\n.control\nsave ph0 ph1\ntran $step 1.1u 0 $step\n"
+    append text "let d01 = v(ph0)-v(ph1)\n"
+    append text "meas tran period trig d01 val=0 td=0.5u rise=1 targ d01 val=0 td=0.5u rise=11\n"
+    append text "echo \"period_s = \$&period\"\n.endc\n.end\n"
+    set period [figure [ngspice $folder ${name}_$label $text] period_s]
+    if {$period <= 0} {
+        error "$name ring at $current A: period $period is not positive"
+    }
+    return [expr {$period / 10.0}]
+}
+
+# Transient with the samplers idle (CLKS low) and, if given, charge pulses
+# across devices: injections is a list of {device time charge}
+proc ::ringnoise::transient {folder label name current stop injections} {
+    variable step
+    variable ramp
+    variable top
+    set ring [ring $name]
+    set nets [dict get $ring nets]
+    set text [ring_deck "$name ring at $current A, samplers idle, $label" $name $current 0]
+
+    set pulses [dict create]
+    foreach injection $injections {
+        lassign $injection device time charge
+        dict lappend pulses $device $time $charge
+    }
+    dict for {device list} $pulses {
+        set ports [dict get $ring devices $device]
+        set points "0 0"
+        foreach {time charge} $list {
+            set height [expr {$charge / ($top + $ramp)}]
+            append points [format " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $time \
+                [expr {$time + $ramp}] $height [expr {$time + $ramp + $top}] $height \
+                [expr {$time + 2 * $ramp + $top}]]
+        }
+        set source [dict get $nets [dict get $ports source]]
+        set drain [dict get $nets [dict get $ports drain]]
+        append text "iinj_$device $source $drain pwl($points)\n"
+    }
+
+    set saved [lsort -unique [concat {ph0 ph1 ph2 ph3 ph4 ph5 ph6} [dict values $nets]]]
+    append text "\n.control\nsave [join $saved { }]\ntran $step $stop 0 $step\n"
+    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "wrdata $label.txt [join [lmap net $saved {format v(%s) $net}] { }]\n.endc\n.end\n"
+    ngspice $folder ${name}_$label $text
+    return [wrdata::read [file join $folder $label.txt]]
+}
+
+# Noise power of each sense port of the leaf stage held at the given port
+# voltages, one {port spectrum} dict a sample, with the common frequencies
+proc ::ringnoise::stage_noise {folder name samples senses} {
+    variable noise_sweep
+    global env
+    set ring [ring $name]
+    set ports [dict get $ring ports]
+    set text "* $name stage held at sampled voltages, drain noise of its devices\n"
+    append text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    append text "* KLU has no .noise, so the default solver is put back here\n.options sparse\n\n"
+    append text "vref ref 0 dc 0 ac 1\nrref ref 0 1k noisy=0\n"
+
+    set runs {}
+    set k 0
+    foreach sample $samples {
+        set nodes {}
+        foreach port $ports {
+            if {$port eq "0"} {
+                lappend nodes 0
+                continue
+            }
+            lappend nodes ${port}_$k
+            append text [format "v%s_%d %s_%d 0 %.6f\n" $port $k $port $k [dict get $sample $port]]
+        }
+        append text "x$k [join $nodes { }] [dict get $ring stage]\n"
+        foreach port [lindex $senses $k] {
+            append text "hsense_${port}_$k sense_${port}_$k 0 v${port}_$k 1\n"
+            lappend runs [list $k $port]
+        }
+        incr k
+    }
+
+    append text "\n.control\nset appendwrite\nset wr_singlescale\nset wr_vecnames\n"
+    foreach run $runs {
+        lassign $run k port
+        append text "noise v(sense_${port}_$k) vref $noise_sweep\nsetplot previous\nwrdata stage_noise.txt onoise_spectrum\n"
+    }
+    append text ".endc\n.end\n"
+    file delete [file join $folder stage_noise.txt]
+    ngspice $folder ${name}_stage_noise $text
+
+    set blocks [spectrum::blocks [file join $folder stage_noise.txt]]
+    if {[llength $blocks] != [llength $runs]} {
+        error "$name stage noise: [llength $blocks] spectra for [llength $runs] noise runs"
+    }
+    set result [lrepeat [llength $samples] {}]
+    foreach run $runs block $blocks {
+        lassign $run k port
+        set sample [lindex $result $k]
+        dict set sample $port [lmap v [lindex $block 1] {expr {$v * $v}}]
+        lset result $k $sample
+    }
+    return [list [lindex $blocks 0 0] $result]
+}
+
+# Phase-noise estimate of one ring at one current. Returns a dict with the
+# idle period, frequencies, frequency noise (Hz^2/Hz) and each device's samples.
+proc ::ringnoise::estimate {folder name current rest_period args} {
+    variable settle_time
+    variable ramp
+    variable top
+    set options [dict merge {-grid 96 -stride 12 -spread 2 -settle 2 -charge 10e-15} $args]
+    dict with options {}
+    set spacing [expr {${-settle} + 1}]
+    set ring [ring $name]
+    set devices [dict keys [dict get $ring devices]]
+    set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6}
+    set nets [dict get $ring nets]
+
+    # Short reference: cycle starts, and the fall of PH0 within its cycle
+    set stop [expr {$settle_time + 8 * $rest_period}]
+    set reference [transient $folder reference $name $current $stop {}]
+    set from [expr {0.75 * $settle_time}]
+    set both [dict get [isf::crossings $reference ph0 $from $stop] ph0]
+    set starts [dict get [isf::crossings $reference ph0 $from $stop rising] ph0]
+    set period [isf::mean_period $starts]
+    set start [lindex $starts end-1]
+    set fall {}
+    foreach t $both {
+        if {$t > $start && $t < [lindex $starts end] && $t ni $starts} {
+            set fall [expr {($t - $start) / $period}]
+        }
+    }
+    if {$fall eq ""} {
+        error "$name ring: no falling edge of PH0 in its last reference cycle"
+    }
+
+    # Device noise on a fine grid along that cycle, at the pulse centres
+    set fractions {}
+    for {set i 0} {$i < ${-grid}} {incr i} {
+        lappend fractions [expr {double($i) / ${-grid}}]
+    }
+    set offset [expr {($ramp + 0.5 * $top) / $period}]
+    set time [lindex [dict get $reference columns] 0]
+    set columns [dict create]
+    dict for {port net} $nets {
+        dict set columns $port [wrdata::column $reference [lindex [split $net .] end]]
+    }
+    set ports [lsort -unique [concat {*}[lmap {device spec} [dict get $ring devices] {dict get $spec sense}]]]
+    set samples {}
+    set senses {}
+    foreach x $fractions {
+        set t [expr {$start + ($x + $offset) * $period}]
+        set sample [dict create]
+        dict for {port values} $columns {
+            dict set sample $port [wrdata::value_at $time $values $t]
+        }
+        lappend samples $sample
+        lappend senses $ports
+    }
+    lassign [stage_noise $folder $name $samples $senses] frequencies powers
+    set result [dict create]
+    foreach device $devices {
+        set sense [dict get $ring devices $device sense]
+        set thermal {}
+        set flicker {}
+        foreach power $powers {
+            set total [dict get $power [lindex $sense 0]]
+            foreach port [lrange $sense 1 end] {
+                set total [lmap a $total b [dict get $power $port] {expr {max($a - $b, 0.0)}}]
+            }
+            lappend thermal [lindex $total end]
+            lappend flicker [lmap s [lrange $total 0 end-1] {expr {max($s - [lindex $total end], 0.0)}}]
+        }
+        set quiet [isf::quiet $thermal [lmap row $flicker {lindex $row 0}] 1e-2 1e-4]
+        dict set result $device [dict create fractions [lmap x $fractions {expr {$x + $offset - floor($x + $offset)}}] \
+            thermal $thermal flicker $flicker quiet $quiet]
+    }
+
+    # Pulses where a device is noisy: a coarse grid, denser at both PH0 edges
+    # and where the device turns on or off; one after another, signs alternating
+    set plan {}
+    foreach device $devices {
+        foreach index [isf::targets [dict get $result $device quiet] ${-stride} ${-spread} [list 0.0 $fall]] {
+            lappend plan [list $device $index [lindex $fractions $index]]
+        }
+    }
+    set plan [lsort -real -index 2 $plan]
+    set first 0
+    while {$first < [llength $starts] && [lindex $starts $first] < $settle_time} {
+        incr first
+    }
+    set cycles [expr {[llength $plan] * $spacing + 4}]
+    set starts [isf::extend $starts [expr {$first + $cycles + 2}]]
+    set times [isf::place $starts [lmap entry $plan {lindex $entry 2}] $first $spacing]
+    set injections {}
+    set k 0
+    foreach entry $plan at $times {
+        set sign [expr {$k % 2 ? -1 : 1}]
+        lappend injections [list [lindex $entry 0] $at [expr {$sign * ${-charge}}]]
+        incr k
+    }
+
+    # The same pulses with both signs. Half their difference is the response
+    # to one sign, free of even-order terms, and the two runs share their
+    # time-step breakpoints, which keeps the simulator's own phase error low.
+    set stop [expr {[lindex $times end] + ($spacing + 1) * $rest_period * 1.05}]
+    set plus [transient $folder plus $name $current $stop $injections]
+    set minus [transient $folder minus $name $current $stop \
+        [lmap injection $injections {lreplace $injection 2 2 [expr {-[lindex $injection 2]}]}]]
+    set base [isf::crossings $minus $phases $from $stop]
+    set idle [isf::mean_period [dict get [isf::crossings $minus ph0 $from $stop rising] ph0]]
+    set pairs [isf::delays $base [isf::crossings $plus $phases $from $stop] $idle]
+    set centres [lmap t $times {expr {$t + $ramp + 0.5 * $top}}]
+    set shifts [isf::shifts $pairs $centres $idle ${-settle}]
+
+    # Isf on the grid: measured where pulsed, interpolated between, zero where quiet
+    set measured [dict create]
+    foreach entry $plan injection $injections shift $shifts {
+        lassign $entry device index x
+        dict lappend measured $device [expr {$x + $offset - floor($x + $offset)}] [expr {0.5 * $shift / [lindex $injection 2]}]
+    }
+    foreach device $devices {
+        set grid [dict get $result $device fractions]
+        set isf [lrepeat [llength $grid] 0.0]
+        set pulsed {}
+        if {[dict exists $measured $device]} {
+            set pulsed [dict get $measured $device]
+            set isf [isf::interpolate [lmap {x h} $pulsed {set x}] [lmap {x h} $pulsed {set h}] $grid]
+        }
+        set isf [lmap h $isf q [dict get $result $device quiet] {expr {$q ? 0.0 : $h}}]
+        dict set result $device isf $isf
+        dict set result $device pulsed $pulsed
+    }
+    set offsets [lrange $frequencies 0 end-1]
+    set noise [isf::frequency_noise [dict values $result] 7 $offsets]
+    set channel [open [file join $folder ${name}_estimate.txt] w]
+    dict for {device samples} $result {
+        puts $channel [list $device $samples]
+    }
+    close $channel
+    return [dict create period $idle frequencies $offsets frequency_noise $noise devices $result \
+        injections [llength $injections]]
+}

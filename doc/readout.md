@@ -12,7 +12,9 @@ Each ring has its own readout, `spice/readout.spice`. It holds seven samplers, o
 
 ## Sampler
 
-`xschem/saff.sch` is a StrongARM latch with nfet_01v8_lvt inputs (1/0.15 um) and a NOR latch. While CLK is low, four PMOS devices reset both sense nodes (XP, XN) and both drains of the input pair (DP, DN) to VDD, so no earlier decision is remembered. When CLK rises the tail turns on, the input with the higher gate discharges its drain first, and the cross-coupled pairs pull the sense node on that side to VSS. The latch holds through the reset phase, when both of its inputs are low.
+`xschem/saff.sch` is a StrongARM latch with two input pairs and a NOR latch. While CLK is low, four PMOS devices reset both sense nodes (XP, XN) and both drains of the NMOS pair (DP, DN) to VDD, so no earlier decision is remembered. When CLK rises the tail turns on, the nfet_01v8_lvt input (1/0.15 um) with the higher gate discharges its drain first, and the cross-coupled pairs pull the sense node on that side to VSS. The latch holds through the reset phase, when both of its inputs are low.
+
+The NMOS pair alone is nearly off where two phases cross near the bottom of the swing (about 0.6 V at ss_cold), and there it decided late (see `doc/failures/saff-bottom-crossing.md`). A pfet_01v8_lvt pair (1/0.35 um) with its sources on VDD works at that end. Each PMOS input charges a small node (AP for INP, AN for INN) through a switch that CLKB closes while CLK is high, and that node turns on an nfet_01v8_lvt device on the opposite NMOS drain. For example, with INP above INN the INN device conducts more, AN rises first and DP is pulled down first, just as the NMOS pair would do, so XP falls and Q goes high. Near the top of the swing the PMOS pair is off and the NMOS pair decides alone, and in between both pairs push the same way. While CLK is low the switches are open and AP and AN are held at VSS, so SP and SN stay at VDD and no current flows. CLKB comes from a skewed inverter inside the cell so that AP and AN are released about 30 ps after the CLK midpoint.
 
 The sense nodes reach the latch through two minimum inverters. Driven directly, the latch gates loaded XP and XN by an amount that depended on the stored state, and a 1 mV input was read as the previous decision (see `doc/failures/saff-latch-memory.md`).
 
@@ -37,16 +39,19 @@ At the crossing near VDD both inputs are almost off, so COMP rises slowly, while
 
 ## Phase loads
 
-Every phase drives one sampler INP, one sampler INN, 10 fF of readout wiring and one 4/0.35 um lvt PMOS gate. On PH0 and PH1 that gate belongs to the level shifter. On PH2 to PH6 it is a dummy with source, drain and well on VDD. The mirror-side input on PH0 sits in saturation and draws about 3 fF less charge than the others, so PH0 carries a 1.9 um trim device of the same kind. The bench measures the load as the charge through the source resistor over a rising edge and the flat top after it, divided by the swing. At tt the seven phases lie within 0.1 fF of each other, and at the extreme corners within 1 to 2 fF, which is about 1% of the ring's own phase load or less.
+Every phase drives one sampler INP, one sampler INN, 10 fF of readout wiring and one 4/0.35 um lvt PMOS gate. On PH0 and PH1 that gate belongs to the level shifter. On PH2 to PH6 it is a dummy with source, drain and well on VDD. The mirror-side input on PH0 sits in saturation and draws about 3 fF less charge than the others, so PH0 carries a 1.9 um trim device of the same kind. The bench measures the load as the charge through the source resistor over a rising edge and the flat top after it, divided by the swing, less the 140 fF that stand for the ring's own node. With 0.8 V phases at tt the seven loads lay within 0.15 fF of each other (earlier 3 kOhm source). With 1 V phases they spread by 0.8 fF at tt, 0.5 fF at ss_cold and 2.3 fF at ff_hot, because the level shifter and its dummies load their phases differently over a wider swing. That is under 2% of the ring's own node capacitance as the bench models it.
 
 ## Unit bench
 
-`benches/sampler.sp` drives the readout from seven trapezoids between VDD - Vring and VDD through 3 kOhm each. Phase k is phase k-1 inverted one stage delay (T/14) later, and the edges take two stage delays. The default ring rate is 48.125 cycles a sample (98.56 MHz), so the sampling instant moves 1.75 phase states a sample and eight samples see eight states at four positions within a state. CLKS has 100 ps edges through 50 Ohm. D0..D6 carry 3 fF and CK 5 fF for the logic inputs and their wires. The parameters `vring`, `cycles` and `edgestages` change the swing, the ring rate and the edge time.
+`benches/sampler.sp` drives the readout from seven trapezoids between VDD - Vring and VDD. Each reaches its phase through 2.5 kOhm onto 140 fF (`rring`, `cring`), which stand for the drive and the own node capacitance of a drawn ring phase, so that a sample edge kicks a phase about as far and for as long as it kicks the ring (see below). Phase k is phase k-1 inverted one stage delay (T/14) later, and the edges take two stage delays at the source, to which the 350 ps time constant of `rring` and `cring` adds. The default ring rate is 48.125 cycles a sample (98.56 MHz), so the sampling instant moves 1.75 phase states a sample and eight samples see eight states at four positions within a state. CLKS has 100 ps edges through 50 Ohm. D0..D6 carry 3 fF and CK 5 fF for the logic inputs and their wires. The parameters `vring`, `cycles` and `edgestages` change the swing, the ring rate and the edge time. The time step is bounded at 200 ps (`tmax`). At ss_cold with 1 V phases at 49 MHz, a 50 ps bound gave the same code figures and moved the CK and load figures by under 1.5%, at 2.3 times the CPU time.
+
+The deck writes its phases, outputs and sense nodes to `codes.txt` in its run folder, and `benches/sampler.tcl` reads them with `scripts/codes.tcl` (tests in `tests/scripts/codes.test`). It finds every CLKS rising edge at VDD/2 that has 400 ns of data after it and lists each wrong bit in `post.log`.
 
 | Figure | Meaning |
 |---|---|
-| `code_errors` | bits read 400 ns after a CLKS edge that disagree with the sign of the phase difference at the edge, counting only bits more than 10% of the swing from a crossing |
-| `code_bits_checked` | how many bits were counted, of 56 |
+| `code_errors` | bits read 400 ns after a CLKS edge that disagree with the sign of the phase difference at the edge, or whose sense nodes never fell, counting only bits more than 10% of the swing from a crossing |
+| `code_bits_checked` | how many bits were counted |
+| `code_bits` | all bits, 56 |
 | `t_decide_ns` | slowest sense-node decision after the CLKS edge among the counted bits |
 | `t_resolve_ns` | slowest decision among all bits, those near a crossing included |
 | `ck_duty_pct` | CK high time over 20 ring cycles |
@@ -58,58 +63,148 @@ Every phase drives one sampler INP, one sampler INN, 10 fF of readout wiring and
 | `idd_saff_ua` | the difference, the samplers' dynamic current |
 | `c_phase_min_ff`, `c_phase_max_ff` | smallest and largest phase load with CLKS high |
 | `c_phase_reset_min_ff`, `c_phase_reset_max_ff` | the same with CLKS low |
-| `kick_mv` | largest step of a flat phase at a CLKS rising edge |
+| `kick_mv` | largest step of a phase at a CLKS rising edge, among phases whose source has been flat for 4 ns (not printed when there is none) |
+
+## Rates of the drawn ring
+
+The readout only ever sees the rates that its ring can run at. Its rate in use lies between about 0.6 f0, at the largest steering of the transconductor, and f_over, the rate at 200 uA of overload. The ring bench gives these with the extracted ring and its readout (`signoff sim signoff/trovco.toml ring --corner C --out build/sampler2/ring_C`, 2026-12-22).
+
+| Corner | f0_mhz at 100 uA | 0.6 f0 | f_over_mhz at 200 uA | vring | CPU s |
+|---|---|---|---|---|---|
+| tt | 43.53 | 26.1 | 68.09 | 1.005 V | 70 |
+| ss_cold | 43.26 | 26.0 | 69.55 | 1.073 V | 54 |
+| ff_hot | 40.99 | 24.6 | 62.69 | 0.952 V | 73 |
+
+So the sampler bench is swept from 12.125 cycles a sample (24.8 MHz) to 33.125 cycles (67.8 MHz) at tt and ss_cold and to 30.125 cycles (61.7 MHz) at ff_hot. The 250 MHz that the bench once ran at (122.125 cycles) is 3.6 times the highest overload rate of any corner.
+
+## Source impedance
+
+The bench first drove each phase through 3 kOhm alone. A sample edge then kicked a flat phase by 90 mV at tt, 73 mV at ss_cold and 106 mV at ff_hot, because the phase held only the readout's 21 to 27 fF. A phase of the drawn ring also carries the ring's own node. We measured its kick with a scratch deck under build/ that holds `spice/ring.spice` at 100 uA with `spice/readout.spice` on its phases, as `benches/ring.sp` does, clocks the readout every 75.7 ns, and compares each phase with itself one ring period earlier over 1.5 ns after each of ten sample edges. The edge pulls every phase down, and the step decays to half in about 300 ps.
+
+| Kick at a sample edge | tt, top (1.8 V) | tt, bottom | ss_cold, top (1.62 V) | ss_cold, bottom |
+|---|---|---|---|---|
+| drawn ring, 100 uA | 11 to 14 mV | 8 to 9 mV | 8.2 to 9.7 mV | 4.6 to 5.7 mV |
+| bench, 3 kOhm alone | 90 mV | | 73 mV | |
+| bench, 2.5 kOhm onto 140 fF | 16.2 mV | 8.2 mV | 12.3 mV | 4.6 mV |
+
+Phases in mid-transition on the ring moved by up to 16 mV at tt and 10 mV at ss_cold. The new source kicks at least as hard as the ring at the top of the swing and about as hard at the bottom, with the same decay. The ring's kick was taken at tt and ss_cold (4.4 and 4.9 CPU minutes) but not at ff_hot, where the bench kicks by 21 mV at the top and 14.5 mV at the bottom.
 
 ## Results
 
-Schematic netlists, run with:
+Every figure below is from the schematic netlists of saff and lvlshift, simulated by `signoff sim` on 2026-12-22 with ngspice 45 and the kit's combined models, with the source of 2.5 kOhm onto 140 fF.
+
+The row `sampler_code` in `signoff/trovco.toml` holds `code_errors` at 0 at every corner, with 1 V phases at 49 MHz (24.125 cycles a sample) and edges of 1.1 stage delays. That is the case where the NMOS-only sampler read one bit late at ss_cold, and it lies inside the rates of the drawn ring at every corner. The row costs about 1.3 CPU minutes a corner.
 
 ```
-make netlists
-signoff sim signoff/trovco.toml sampler --corner tt,ss_cold --at vring=0.8,0.5 -j 2 --out build/signoff/sampler_main
-signoff sim signoff/trovco.toml sampler --corner ff_hot -j 1 --out build/signoff/sampler_ff
-signoff sim signoff/trovco.toml sampler --corner ff_hot --at vring=1.0 --at cycles=122.125 -j 1 --out build/signoff/sampler_ff250
+signoff sim signoff/trovco.toml sampler --corner tt,ff_hot --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/sampler2/row3
+signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 --out build/sampler2/cal2_ss
 ```
 
-| Figure | tt, 0.8 V | tt, 0.5 V | ss_cold, 0.8 V | ss_cold, 0.5 V | ff_hot, 0.8 V | ff_hot, 1.0 V, 250 MHz |
-|---|---|---|---|---|---|---|
-| code_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| code_bits_checked | 54 | 54 | 54 | 54 | 54 | 54 |
-| t_decide_ns | 0.13 | 0.13 | 0.18 | 0.13 | 0.10 | 0.13 |
-| t_resolve_ns | 0.18 | 0.18 | 0.23 | 0.18 | 0.13 | 0.13 |
-| ck_duty_pct | 45.6 | 44.8 | 46.1 | 45.6 | 47.1 | 46.7 |
-| ck_swing_pct | 101.6 | 101.5 | 103.1 | 101.4 | 102.0 | 103.4 |
-| ck_edge_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| ck_rise_delay_ns | 1.02 | 1.59 | 1.73 | 4.60 | 0.63 | 0.41 |
-| ck_fall_delay_ns | 0.56 | 1.05 | 1.32 | 4.15 | 0.36 | 0.26 |
-| idd_ua | 8.90 | 5.87 | 5.12 | 2.86 | 19.4 | 27.9 |
-| idd_between_edges_ua | 8.34 | 5.35 | 4.68 | 2.40 | 17.8 | 26.4 |
-| idd_saff_ua | 0.56 | 0.52 | 0.44 | 0.47 | 1.61 | 1.56 |
-| c_phase_min_ff | 19.06 | 17.14 | 16.88 | 15.99 | 20.12 | 21.01 |
-| c_phase_max_ff | 19.15 | 18.26 | 17.89 | 17.50 | 21.92 | 22.35 |
-| c_phase_reset_min_ff | 17.60 | 15.70 | 15.50 | 14.59 | 18.59 | 19.55 |
-| c_phase_reset_max_ff | 17.71 | 16.82 | 16.52 | 16.10 | 20.44 | 20.90 |
-| kick_mv | 104 | 98 | 81 | 78 | 113 | 111 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code_errors | 0 | 0 | 0 |
+| code_bits_checked | 56 | 56 | 56 |
+| t_decide_ns | 0.149 | 0.322 | 0.101 |
+| t_resolve_ns | 0.149 | 0.322 | 0.101 |
+| ck_duty_pct | 46.9 | 45.7 | 48.0 |
+| ck_swing_pct | 104.9 | 103.1 | 112.9 |
+| ck_rise_delay_ns | 1.17 | 1.73 | 0.76 |
+| ck_fall_delay_ns | 0.52 | 0.89 | 0.33 |
+| idd_ua | 9.83 | 5.72 | 20.5 |
+| idd_saff_ua | 0.93 | 0.82 | 2.10 |
+| c_phase_min_ff | 22.91 | 20.59 | 24.85 |
+| c_phase_max_ff | 23.74 | 21.05 | 27.15 |
+| c_phase_reset_min_ff | 21.47 | 19.29 | 23.35 |
+| c_phase_reset_max_ff | 22.30 | 19.75 | 25.67 |
+| kick_mv | 16.5 | 12.9 | 21.1 |
+| CPU s | 77 | 75 | 76 |
 
-The decision times are read on the simulator's time points and are good to about 50 ps. At tt the readout of one ring takes 8.9 uA, against 12 uA for the level shifter and a share of 5 uA for the samplers in the current budget. The 250 MHz case uses 122.125 cycles a sample.
+CK runs 3 to 13% beyond the rails, which is the overshoot of its last inverter into 5 fF. The PMOS input pair adds about 3.4 fF to every phase at tt, equally. With it the samplers' dynamic current rose from 0.56 to 0.97 uA a readout at tt (0.8 V phases at 98.56 MHz with the earlier 3 kOhm source, `--out build/sampler/new_tt_default`), which is about 0.8 uA more for the two readouts of the channel.
 
-With the transistor ring, `benches/ring.sp` includes this readout and gives a rest frequency of 50.1 MHz at tt, 50.4 MHz at ss_cold and 46.5 MHz at ff_hot, with Vring from 0.96 to 1.07 V (`signoff sim signoff/trovco.toml ring --corner tt`, and likewise at ss_cold and ff_hot).
+The sweep over the rates of the drawn ring, swings of 0.5 and 1.1 V and edges of 1.1 and 2 stage delays reads 0 errors in every one of its 24 runs, with 54 or 56 bits checked in each:
+
+```
+signoff sim signoff/trovco.toml sampler --corner tt,ss_cold --at vring=0.5,1.1 --at cycles=12.125,33.125 --at edgestages=1.1,2 -j 2 --out build/sampler2/sweep_ttss
+signoff sim signoff/trovco.toml sampler --corner ff_hot --at vring=0.5,1.1 --at cycles=12.125,30.125 --at edgestages=1.1,2 -j 2 --out build/sampler2/sweep_ff
+```
+
+| Swing | Edges (stages) | Ring rate | code_errors | t_decide_ns | t_resolve_ns |
+|---|---|---|---|---|---|
+| 0.5 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.099, 0.128, 0.086 | 0.142, 0.185, 0.130 |
+| 0.5 V | 2 | 24.8 MHz | 0, 0, 0 | 0.102, 0.126, 0.088 | 0.121, 0.149, 0.103 |
+| 1.1 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.125, 0.244, 0.089 | 0.178, 0.308, 0.128 |
+| 1.1 V | 2 | 24.8 MHz | 0, 0, 0 | 0.121, 0.260, 0.087 | 0.138, 0.299, 0.102 |
+| 0.5 V | 1.1 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.118, 0.161, 0.088 | 0.118, 0.161, 0.111 |
+| 0.5 V | 2 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.102, 0.122, 0.088 | 0.131, 0.228, 0.106 |
+| 1.1 V | 1.1 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.149, 0.291, 0.087 | 0.149, 0.291, 0.116 |
+| 1.1 V | 2 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.120, 0.243, 0.085 | 0.152, 0.314, 0.103 |
+
+Each cell gives tt, ss_cold and ff_hot in that order.
+
+The slowest counted decision is 0.29 ns, at ss_cold with 1.1 V phases at 67.8 MHz and 1.1-stage edges. The runs took 46 to 117 CPU seconds each (29 CPU minutes in all), the longest at the highest rate with the sharpest edges, so the row keeps its one case.
+
+At 250 MHz (122.125 cycles a sample), which no corner of the ring reaches, the bench still reads one wrong bit at ss_cold with 1.1 V phases and 2-stage edges, now with the new source (157 CPU seconds):
+
+```
+signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.1 --at cycles=122.125 --at edgestages=2 --out build/sampler2/fast_ss
+```
+
+Sampler 5 read 0 with its phases 251 mV apart at the edge, and decided 0.27 ns after it. At that rate the difference of two adjacent phases changes by 3.9 mV a picosecond, so 251 mV is 65 ps, as with the 3 kOhm source. The sampler takes its decision on the phases as they stand some 65 ps after the CLKS midpoint at ss_cold, and the kick plays no part. That aperture delay is 0.23 of a state at 250 MHz but only 0.06 of a state at the ring's highest rate of 69.5 MHz, where the sweep reads no error.
 
 ## Limits
 
-The kickback figure is taken with 3 kOhm and the readout load alone. On a ring node, which carries roughly ten times that capacitance, the step is about ten times smaller.
+With a 0.5 V swing at ss_cold the level shifter still gives a clean CK near 45% duty, but its edges come more than 4 ns after the crossings at 98.56 MHz. That is beyond the lag of 4/14 of a ring period that the count alignment in `doc/logic.md` accepts. The drawn ring runs with about 1.07 V of swing at ss_cold, where the delays are under 2 ns.
 
-With a 0.5 V swing at ss_cold the level shifter still gives a clean CK near 45% duty, but its edges come more than 4 ns after the crossings at 98.56 MHz. That is beyond the lag of 4/14 of a ring period that the count alignment in `doc/logic.md` accepts. The transistor ring runs with about 1.07 V of swing at ss_cold, where the delays are under 2 ns.
+The drawn ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. The NMOS-only sampler decided late at a bottom crossing at ss_cold, and the PMOS pair now decides those bits (`doc/failures/saff-bottom-crossing.md`). Near a bottom crossing at ss_cold the decisions still go back and forth over a band of 44 mV without mismatch and up to 134 mV with it (see Offsets and `doc/failures/saff-bottom-band.md`), which stays in `signoff/pending` until the cell is mended.
 
-The transistor ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. At ss_cold a bottom crossing sits near 0.55 V, where the sampler inputs are nearly off and a bit can be decided late. The run below shows it, and `doc/failures/saff-bottom-crossing.md` describes it. It is not fixed.
+## Offsets
+
+`benches/sampler_offset.sp` holds the seven phases of a readout at one level, `depth` below VDD, behind the same 2.5 kOhm and 140 fF as the unit bench, and ramps PH0, PH2, PH4 up and PH6 down by 150 mV against PH1, PH3, PH5 over 96 edges of a 25 MHz clock (3.1 mV an edge). Every sampler then sees its own slow ramp, and `benches/sampler.tcl offsets` finds its threshold. Where a sampler's decisions go back and forth before they settle, the threshold is the middle of that band, and the band's width is printed as `decision_band_mv_K`. The shift of a state boundary is the offset over the phase-difference change in one state, 2 Vring over the edge time in stages (1 V a state for a 1 V ring with 2-stage edges, the slowest in the bench's range). The bench prints `offset_mv_K`, `boundary_shift_states_K`, `decision_band_mv_K`, `boundary_shift_max_states` and `decision_band_max_mv`. It has no row, so a scratch configuration that includes `signoff/trovco.toml` and adds a print row on `sampler_offset.boundary_shift_max_states` with `samples = 4` runs it. The bottom crossing sits at depth 0.95 V and the top one at 0.15 V, the highest level at which a 150 mV ramp stays below VDD.
 
 ```
-signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.0 --at cycles=24.125 --at edgestages=1.4,1.1 -j 2 --out build/signoff/sampler_sharp
+signoff sim build/sampler2/offset.toml sampler_offset --corner tt,ss_cold,ff_hot --samples 4 --at depth=0.95,0.15 -j 2 --out build/sampler2/offsets
 ```
 
-| Edge time (stage delays) | code_errors | code_bits_checked | t_decide_ns | ck_duty_pct |
+| Largest boundary shift (states), decision band | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|
-| 1.4 | 0 | 54 | 0.51 | 45.3 |
-| 1.1 | 1 | 56 | 0.69 | 45.8 |
+| tt, bottom | 0.031 | 0.022 | 0.038 | 0.034 |
+| tt, top | 0.053 | 0.047, band 12 mV | 0.041, band 9 mV | none: sampler 4 flips near 112 mV and reads 0 again at the last edge |
+| ss_cold, bottom | 0.064, band 134 mV | 0.037, band 75 mV | 0.048, band 78 mV | 0.113, band 75 mV |
+| ss_cold, top | 0.050 | 0.050 | 0.034 | 0.113 (sampler 4) |
+| ff_hot, bottom | 0.028 | 0.022 | 0.038 | 0.041 |
+| ff_hot, top | 0.078 | 0.059 | 0.047 | none: sampler 4 does not flip within 150 mV |
 
-Not run yet: mismatch samples of the sampler offset and of the level shifter duty cycle, the sf and fs processes, and ff_hot at 1.62 V.
+So the worst boundary shift is 0.053 of a state at tt, 0.113 at ss_cold and 0.078 at ff_hot, except for sample 4 at the top crossing, where sampler 4 sits at 112 mV (0.11 of a state) at tt and ss_cold and beyond 150 mV at ff_hot. With the 1.1-stage edges of the drawn ring a state is 1.8 V of phase difference, so the same offsets shift a boundary by about half as much. The runs took 39 to 51 CPU seconds each at tt (19 CPU minutes for all 24). The figures here come from the bench's post as it now stands, run again on the folders of that command after the band was added to `scripts/codes.tcl`.
+
+Two things are still open. At ss_cold near the bottom, every sample has a band of 75 to 134 mV in which one sampler's decisions go back and forth, so the threshold there is uncertain by half that. The band is 44 mV wide without mismatch too, so it belongs to the cell (`doc/failures/saff-bottom-band.md`). And one sampler in four samples carries 112 mV or more at the top crossing, which is several times the spread of the others (about 20 mV). In this bench all seven samplers sit at their thresholds at once and kick each other's inputs, which never happens on the ring, whose adjacent phases differ by the full swing except at one crossing at a time. The note follows the band as far as the sense nodes, and the large offset at the top is not traced yet.
+
+Sampler 3 has no systematic offset. Without mismatch it reads 0.0 mV at both crossings at tt, and only samplers 0 and 1, whose phases also feed the level shifter and the trim device, read -3.5 and +3.1 mV at the bottom, about one step of the ramp. With the sources cut to 1 Ohm, the first four mismatch samples still put sampler 3 at 10.9 to 20.3 mV, so the bench's sources do not cause it either. Samples 5 to 8 put it at -24.0, -21.9 and +1.7 mV (the eighth stopped on sampler 4), so the 11 to 22 mV of the first four seeds was their draw. In `spice/readout.spice` samplers 2 to 5 see exactly the same loads, one sampler INP, one INN, 10 fF and a 4 um dummy gate on each input. These three runs used the bench as it was before the source change, with 3 kOhm alone and a 50 mV ramp over 64 edges (the first one with a 150 mV ramp, 4.7 mV an edge):
+
+```
+signoff sim signoff/trovco.toml sampler_offset --corner tt --at depth=0.95,0.05 --at rmax=150m -j 1 --out build/sampler2/off_nom
+signoff sim build/sampler2/offset.toml sampler_offset --corner tt --samples 4 --at depth=0.95 --at rring=1 -j 1 --out build/sampler2/off_r1
+signoff sim build/sampler2/offset.toml sampler_offset --corner tt --samples 8 --at depth=0.95 -j 1 --out build/sampler2/off_s8
+```
+
+## Crossings
+
+The crossings of the specification's ranges are in `signoff/crossings/trovco_crossings.toml`, which adds ten corners to `signoff/trovco.toml`. The sampler bench ran once at the row's case at each of them:
+
+```
+signoff sim signoff/crossings/trovco_crossings.toml sampler --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/sampler2/crossings
+```
+
+| Crossing | Process, supply, temperature, passives | code_errors | t_decide_ns | t_resolve_ns | CPU s |
+|---|---|---|---|---|---|
+| ss_cold_nom | ss, 1.62 V, -40 C, typical | 0 | 0.322 | 0.322 | 81 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 0 | 0.159 | 0.159 | 83 |
+| sf_cold | sf, 1.62 V, -40 C, typical | 0 | 0.241 | 0.241 | 75 |
+| fs_cold | fs, 1.62 V, -40 C, typical | 0 | 0.224 | 0.224 | 74 |
+| sf_hot | sf, 1.62 V, 125 C, typical | 0 | 0.180 | 0.180 | 73 |
+| fs_hot | fs, 1.62 V, 125 C, typical | 0 | 0.230 | 0.230 | 69 |
+| ss_cold_rclow | ss, 1.62 V, -40 C, low | 0 | 0.322 | 0.322 | 91 |
+| ff_hot_rchigh | ff, 1.62 V, 125 C, high | 0 | 0.159 | 0.159 | 82 |
+| tt_rclow | tt, 1.8 V, 27 C, low | 0 | 0.149 | 0.149 | 84 |
+| tt_rchigh | tt, 1.8 V, 27 C, high | 0 | 0.149 | 0.149 | 91 |
+
+Every crossing reads 0 errors in 56 bits. The readout and its bench hold no kit resistor or capacitor, so each passive crossing reads exactly as its transistor corner does. The slowest decision, 0.32 ns at ss and -40 C, is the one of ss_cold.

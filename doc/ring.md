@@ -13,4 +13,95 @@ A stage (`xschem/ring_stage.sch`) is an inner inverter between an outer PMOS and
 
 The figures come from `signoff sim signoff/trovco.toml ring --corner CORNER` on the schematic netlists, with each phase loaded by its readout (two sampler inputs, one level-shifter or dummy gate and 10 fF). The rest frequency barely moves over the corners because the ring voltage adjusts to carry the sink's current, and the phase load is set by the same gate oxide at every corner. The frequency grows less than the current, 1.5 times for twice the current at tt, because Vring rises with it. That curvature is one of the two sources of distortion that the model will take from these benches.
 
-The comparison with a plain ring of equal gate area at equal current, which the datasheet reports, is not run yet.
+## Plain ring for comparison
+
+The datasheet compares the cascode ring with a plain current-starved ring of equal gate area at equal current. The plain stage (`xschem/plain_stage.sch`) is one inverter of a 50/0.8 um pfet_01v8_lvt and a 50/0.8 um nfet_01v8_lvt, 40 um2 each and so 80 um2 a stage, at the L of the cascode stage. `spice/plain_ring.spice` chains seven of them between VDD and RL and starves them with the same `ring_mirror`, and every phase carries the channel's readout exactly as in the ring bench. The plain ring is never drawn, so it keeps estimated wire loads of 3 fF a phase and 5 fF on RL, the values the cascode stage carried before its layout.
+
+A plain inverter drives the full 80 um2 of the next stage, while a cascode stage drives only its neighbour's inner pair of 40 um2, because the outer devices sit on the slow P and N nodes (Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells, Section 2.2.2). The reference finds the cascode ring 1.9 times faster (Section 3.2), but here the gain is smaller. The readout hangs the same fixed load on both rings, and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive. At 100 uA and tt the plain ring runs at 40.26 MHz against 43.53 MHz for the extracted cascode ring and 49.94 MHz for its schematic.
+
+## Phase-noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise figure here is an estimate. It is built from the impulse sensitivity function (ISF) of each device's noise current, as Hajimiri and Lee define it, and from each device's own noise density, which .noise takes from the kit's models at the corner. `scripts/ringnoise.tcl` does it in four steps, and `scripts/isf.tcl` and `scripts/spectrum.tcl` hold the arithmetic.
+
+1. A short transient of the ring with its readout gives the cycle of stage 0. The samplers are idle (CLKS low) in every run of the estimate, so that their kickback does not stand in for noise.
+2. The ports of stage 0 are sampled at 96 points of that cycle. At each point a copy of the stage's leaf cell is held at those voltages by ideal sources, and .noise reads the current in each source from 10 Hz to 1 GHz. With every node held, a device's drain noise flows whole into the sources on its drain and source, so the VDD source gives the outer PMOS, the RL source the outer NMOS, and POUT and NOUT give the inner pair once the outer devices are taken off. The value at 1 GHz is the thermal noise, and the excess below it the flicker noise.
+3. A 10 fC pulse 60 ps long is put across the device, from its source to its drain, at the points that matter: every 12th point, two either side of each PH0 edge, and three at either end of each stretch where the device is off (thermal noise under 1% and flicker under 1e-4 of its largest). One pulse lands every three cycles. Two long transients carry the same pulses with opposite signs, and the phase shift of a pulse is the change in the mean delay of all 14 crossings between the cycle before it and the cycle that starts two periods after it. The ISF h (rad/C) is half the difference of the two runs over the charge, interpolated over the 96 points, and zero where the device is off.
+4. Thermal noise turns into phase noise through the mean square of the ISF and flicker noise through its mean over the cycle. With seven identical stages, the one-sided frequency noise is
+
+   S_f(f) = 7 / (4 pi^2) * sum over the devices of [ <h^2 S_thermal> + <h sqrt(S_flicker(f))>^2 ],
+
+   where < > is the mean over one cycle, and the phase noise is L(f) = 10 log10(S_f(f) / (2 f^2)) in dBc/Hz.
+
+The flicker term treats each device's 1/f noise as a stationary source whose amplitude follows the device's bias around the cycle, which is the usual assumption and a second reason to call the figures estimates. The pulses and the noise come from stage 0 only, whose phase carries the level shifter where most others carry a dummy gate. The mirror is not pulsed, because its noise is a current into RL and is already counted in the transconductor's noise. On the schematic at tt, with the wire loads it then carried, a grid of 192 points with 154 pulses moved the 1 MHz frequency noise by 2% and the audio-band figure by 3% from the 96-point grid with 60 pulses, and a 96-point grid with 97 pulses by 8% and 5%, so the grid is good to about 0.4 dB (`doc/failures/ring-isf-simulator-floor.md` has the history). A pulse's phase shift still drifts by about 5% of its size during the third cycle, as RL recovers, so the shift read two cycles on may be a few percent short.
+
+`benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. The table comes from `signoff sim signoff/trovco.toml ringcmp --corner CORNER`, run on 2026-12-22, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic. All phase-noise figures are estimates.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cascode ring rest frequency, `cascode_f0_mhz` (extracted) | 43.53 MHz | 43.27 MHz | 40.99 MHz |
+| Plain ring rest frequency, `plain_f0_mhz` (schematic) | 40.26 MHz | 38.69 MHz | 37.30 MHz |
+| Cascode ring L at 1 MHz, `cascode_pn_1mhz_dbc` (estimate) | -130.2 dBc/Hz | -131.1 dBc/Hz | -126.8 dBc/Hz |
+| Plain ring L at 1 MHz, `plain_pn_1mhz_dbc` (estimate) | -126.9 dBc/Hz | -127.0 dBc/Hz | -126.0 dBc/Hz |
+| Cascode ring L at 10 kHz, `cascode_pn_10khz_dbc` (estimate) | -88.4 dBc/Hz | -89.9 dBc/Hz | -86.4 dBc/Hz |
+| Plain ring L at 10 kHz, `plain_pn_10khz_dbc` (estimate) | -86.4 dBc/Hz | -85.7 dBc/Hz | -85.7 dBc/Hz |
+| Cascode ring frequency noise, 20 Hz to 20 kHz, `cascode_band_fm_hz` (estimate) | 114.7 Hz, 2.64 ppm | 93.5 Hz, 2.16 ppm | 114.1 Hz, 2.78 ppm |
+| Plain ring frequency noise, 20 Hz to 20 kHz, `plain_band_fm_hz` (estimate) | 114.2 Hz, 2.84 ppm | 123.5 Hz, 3.19 ppm | 121.6 Hz, 3.26 ppm |
+
+At equal gate area and current the cascode ring runs 8 to 12% faster than the plain ring, and its estimated phase noise is 0.8 to 4.1 dB lower at 1 MHz and 0.7 to 4.2 dB lower at 10 kHz. Measured against its own frequency, which is what the converter sees, its audio-band frequency noise is 7 to 32% lower. This agrees with the reference, which finds the cascode ring faster for similar thermal and flicker noise (Section 4). The device shares that the bench prints move between corners, but the two inner devices always carry most of the thermal term, and the inner NMOS and the outer NMOS, whose source sits on RL, most of the flicker term. The comparison of schematics alone is closer still. At tt the schematic of the cascode ring, which carries no wire load now that the ring is drawn, reads 49.94 MHz, -127.1 dBc/Hz at 1 MHz, -86.1 dBc/Hz at 10 kHz and 2.62 ppm over the audio band (`signoff sim signoff/trovco.toml ringcmp --corner tt --schematic`, 2026-12-22), against -126.9 dBc/Hz, -86.4 dBc/Hz and 2.84 ppm for the plain ring. The extracted ring is slower and about 3 dB quieter at 1 MHz. Its wiring adds 29 to 38 fF to every node, and more charge on a node makes it less sensitive to a pulse of a given size, which is the likely cause.
+
+## Ring share of the input noise
+
+The noise bench (`benches/noise.tcl`) first runs the transconductor's .noise deck, `benches/noise.sp`, whose `irn_uvrms` keeps its meaning (bias, switches, transconductor and both ring mirrors, sinks held at VDD - 0.8 V). The same deck prints the rest current of each mirror diode and, from a 1 kHz AC run, the differential gain of the two diode currents, d(I_DRN - I_DRP)/dVin. The bench then runs the cascode ring at the mean rest current, 5% below and above it for the slope df/dI, and takes the phase-noise estimate there with a coarser pulse grid (every 16th point, one either side of each PH0 edge and two at either end of each stretch where a device is off) to keep the bench short. The frequency gain is K = df/dI times the diode gain, the two rings are uncorrelated and alike, so the input-referred density is 2 S_f(f) / K^2, and the root of its integral from 20 Hz to 20 kHz is `ring_uvrms`. `irn_total_uvrms` is the root of the sum of the squares of `irn_uvrms` and `ring_uvrms`, and it stands in the stretch row `input_noise_with_ring`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Transconductor and mirrors, `irn_uvrms` (.noise) | 7.70 uVrms | 6.99 uVrms | 8.78 uVrms |
+| Ring rest current, `ring_current_ua` | 99.24 uA | 70.66 uA | 146.64 uA |
+| Ring slope df/dI, `ring_slope_khz_per_ua` | 287.5 kHz/uA | 344.7 kHz/uA | 215.9 kHz/uA |
+| Frequency gain d(fP - fN)/dVin, `gain_mhz_per_v` | 80.68 MHz/V | 86.41 MHz/V | 67.51 MHz/V |
+| Both rings, input-referred, `ring_uvrms` (estimate) | 1.99 uVrms | 2.27 uVrms | 3.40 uVrms |
+| Total, `irn_total_uvrms` (estimate) | 7.96 uVrms | 7.35 uVrms | 9.41 uVrms |
+
+The figures come from `signoff sim signoff/trovco.toml noise --corner CORNER`, run on 2026-12-22, with the ring extracted and the other blocks schematic. The ring estimate replaces the 4 uVrms that was typed in before. It is largest at ff_hot, where the tails carry 147 uA, because the ring at 125 C and 147 uA makes more frequency noise while df/dI and the gain fall (the ring's frequency grows less than its current). The total there is 9.41 uVrms, under the 10 uVrms of the stretch row. Its flicker part dominates, so the coarser pulse grid of this bench matters less here than it would for the 1 MHz figure, which this bench does not print. One run takes 4 to 6 minutes of CPU (226 s at tt, 329 s at ss_cold, 238 s at ff_hot), and ringcmp takes 6 to 8 (379 s, 375 s and 485 s).
+
+## Layout
+
+The ring is drawn by one Magic script, `layout/ring.tcl`, which places every transistor with the kit's device generator and draws taps, rails and wires with plain paint. `make layout` writes `build/layout/ring.mag` and a GDS beside it in a few seconds, and `make layout-png` draws the picture below with KLayout (`layout/ring_png.py`). The `ring` cell in `signoff/trovco.toml` points at the layout, so every bench that instantiates `ring` simulates the extracted ring (capacitance only). `signoff/ring.toml` judges the drawn ring on its own: zero DRC errors in KLayout and in Magic's full rules, an LVS match, and the rest frequency of the extracted ring at tt, ss_cold and ff_hot.
+
+![ring layout](ring_layout.png)
+
+### Floorplan
+
+The mirror takes the left of the cell. It has 8 rows, and each row is one 14-finger nfet_01v8_lvt of 20/16 um a finger. The two end fingers are dummies with gate, source and drain on VSS. The twelve inner fingers share their drains in pairs, and the pairs go to MD (drain on IIN) or MS (drain on RL) in the order A B B A A B, while the next row uses B A A B B A. Both devices so have 48 fingers, the same centroid over every two rows and the same number of neighbours of either kind. Each row has its own m2 lines for VSS, IIN and RL, and these reach two m3 buses on the right of the array, IIN and RL. A p-tap guard ring on VSS surrounds the array. The rows are 228 um long, so an li tap also runs between neighbouring rows, which keeps every finger within Magic's 15 um latch-up distance (LU.2). The fingers are 20 um rather than 10 um, which halves the devices that every channel simulation evaluates (140 in the extracted ring instead of 252).
+
+The seven stages stand right of the buses in 7 um columns. The upper (P) row of each column holds M1 and M2, the lower (N) row M4 and M3, all single 25/0.8 um fingers. The P row sits in one n-well with the VDD rail and its n-tap on top, and the N row stands on the RL rail (m1), which in turn sits on the guard ring's bottom side, drawn on under the stages as their p-tap. Each column has an n-tap in the P row and a p-tap in the N row on its left, and the last one has both on its right too.
+
+### Stage wiring
+
+The stage-to-stage wires run in a channel between the P and N rows. It holds one m3 track for each of the 21 ring nets (N0..N6, PH0..PH6, P0..P6 from the bottom), every track as long as the whole row of stages, and a VSS shield track on either side of each. A stage drops its outputs onto its own tracks and picks its inputs off the previous stage's tracks through short m2 stubs, so the feedback from stage 6 to stage 0 is just another track. In the extracted netlist every phase carries 37.5 fF of wiring (37.45 to 37.73 fF) and every P and N node 28.4 to 29.3 fF. Neighbouring phases swing in opposite directions, so the shields keep the long tracks apart, and the only coupling left between phases is 3.7 fF where a stage's input column passes its output column, the same for every pair.
+
+The script takes the inputs of each stage (IN, PIN, NIN) from a table written like the instance lines of `spice/ring.spice`, so the two can be read side by side. The ports (VDD, VSS, IIN, PH0..PH6) and the internal nets RL, P0..P6 and N0..N6 are labelled on metal in the top cell. The benches therefore probe `v(xdut.p0)`, `v(xdut.rl)` and `v(xdut.xringp.p0)` on the extracted ring under the same names as on the schematic.
+
+The cell is 290.1 x 185.5 um, 53,900 um2 (`ring.area_um2` from `signoff run signoff/ring.toml`, 2026-12-22). The mirror with its guard ring takes 231.5 x 185.5 um of that for 30,720 um2 of gate, and the buses and stages the remaining 58.5 um of width.
+
+### Schematic against extracted
+
+The table compares the ring bench (`benches/ring.sp`, with the channel's readout on every phase) on the schematic and on the extracted ring. Each figure comes from `signoff sim signoff/trovco.toml ring --corner CORNER`, run on 2026-12-22, with `--schematic` for the schematic column. The schematic now carries no estimated wire load, so its figures differ from those in the first table of this note.
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Rest frequency at 100 uA, `f0_mhz` | tt | 49.94 MHz | 43.53 MHz |
+| | ss_cold | 50.35 MHz | 43.27 MHz |
+| | ff_hot | 46.21 MHz | 40.99 MHz |
+| Ring voltage VDD - RL, `vring` | tt | 1.008 V | 1.005 V |
+| | ss_cold | 1.074 V | 1.073 V |
+| | ff_hot | 0.956 V | 0.952 V |
+| Frequency at 200 uA, `f_over_mhz` | tt | 77.02 MHz | 68.09 MHz |
+| | ss_cold | 79.77 MHz | 69.53 MHz |
+| | ff_hot | 69.90 MHz | 62.69 MHz |
+
+The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At tt one run of the ring bench takes 45 s of CPU on the schematic and 67 s on the extracted ring.
+
+`signoff/ring.toml` cannot use the channel's readout, which is not drawn, so its bench `benches/ring_drawn.sp` hangs on each phase the readout's input gates (the NMOS and PMOS inputs of two samplers and one level-shifter or dummy gate) and 10 fF. On the extracted ring it reads 43.44 MHz at tt, 43.20 MHz at ss_cold and 40.89 MHz at ff_hot (`signoff run signoff/ring.toml`, 2026-12-22), against the specification's 12 MHz. One run takes 22 s of CPU at tt.
+
+Two planted faults are judged in `signoff/ring.toml`. `tests/faults/ring_feedback_wrong_phase.patch` lands the feedback of stage 0 on the tracks of stage 5 in the layout only, and LVS fails. `tests/faults/ring_stage_outer_gates_swapped.patch` swaps the outer gates of stage 3 (P2 and N2) in the netlist and the layout alike. LVS still matches, but the ring stalls (the sink carries 1.0 nA at tt), and `ring_f0` has no value at any corner.
