@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and again later for three more cases. The table keeps each finding with its failing case, how severe it was, the fix now in the design, and the test or run that covers it. Where the covering part is not built yet, the table says which part will carry it, and ``signoff/pending`` lists it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, again for three more cases (11 to 13), and once more after the whole channel first converted at typical (14 to 18). The table keeps each finding with its failing case, how severe it was, the fix now in the design, and the test or run that covers it. Where the covering part is not built yet, the table says which part will carry it, and ``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Medium
      - The bench runs to 14 us and reports the later of both rings running and both tail currents entering and staying within 3% of their operating-point value. It fails if either never happens.
      - ``startup`` at every corner, with ``scripts/settle.tcl`` and its tests.
+   * - 14
+     - The ring's share of the input noise was a typed 4 uVrms with no simulation behind it, so the stretch row judged a guess.
+     - Medium
+     - The noise bench now estimates the ring's phase noise at each corner from an impulse-sensitivity run of the extracted ring and each device's ``.noise`` density, and refers it to the input through the channel's measured frequency gain (``doc/ring.md``).
+     - ``input_noise_with_ring`` at every corner (``benches/noise.tcl``), with ``scripts/isf.tcl``, ``scripts/spectrum.tcl`` and their tests.
+   * - 15
+     - Near the bottom crossing at ss_cold both sampler inputs sit near VDD - Vring, where the NMOS input pair is almost off, so a bit was decided as if sampled late (1 error in 56 bits at 49 MHz, 1 V phases, 1.1-stage edges).
+     - Medium
+     - A PMOS input pair in parallel with the NMOS pair decides the bottom crossings (``doc/readout.md``).
+     - The project row ``sampler_code`` at every corner, the sweep over every rate the drawn ring reaches and the ten crossings in ``doc/readout.md``. A 44 mV decision band left near the bottom crossing at ss_cold is listed in ``signoff/pending``.
+   * - 16
+     - The headroom table covered tt, ss_cold, ff_hot and ff_hot at 1.62 V only. At the crossing fs_hot (fs, 125 C, 1.62 V) the lvt mirror diode's VGS of 0.54 V put the INN device 36 mV into triode at +FS.
+     - High
+     - The ring mirror is a native thick-oxide NMOS pair, whose diode sits near 0.35 V (``doc/failures/gm-bottom-margin-fs-hot.md``).
+     - ``make crossings`` (``doc/crossings.md``), which runs headroom, ring, sampler, start-up and noise at ten crossings.
+   * - 17
+     - The whole-channel decks locked the two rings through the simulator's time grid, so 0.1% and 0.5% of full scale read 1 and 17 counts over 36 samples instead of 4.4 and 22.2, hiding offsets, mismatch and small inputs.
+     - High
+     - Gear integration at ``reltol=2e-3`` with a 1 ns step and ``xtrtol=7`` in every whole-channel deck (``doc/failures/rings-locked-by-the-simulator.md``).
+     - The project rows ``small_input`` (0.1% and 0.5%, every corner) and ``small_input_mismatch`` (zero input, two mismatch samples, every corner), which compare the channel's count with a converged run of the rings alone.
+   * - 18
+     - A levels run whose sample clock had 1 ns edges through 2 kOhm stopped with a time reversal in the Icarus shim, because d_cosim cut an analog step back to the logic's time and a rejected step then fed the logic an event from its past.
+     - Medium
+     - The d_cosim output delay is 1 ns, so the logic's outputs land inside the step that ngspice is taking (``doc/failures/cosim-time-reversal.md``).
+     - The project row ``dc_levels_slow_clock`` (levels at tt with 1 ns clock edges through 2 kOhm).

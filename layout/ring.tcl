@@ -57,7 +57,7 @@ proc device {kind x y params} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__${kind}_draw [dict merge $defaults {guard 0} $params]
     box values -300um -300um 300um 300um
-    select area [expr {[string match n* $kind] ? "nfetlvt" : "pfetlvt"}]
+    select area [dict get {nfet_01v8_lvt nfetlvt pfet_01v8_lvt pfetlvt nfet_05v0_nvt mvnnfet} $kind]
     lassign [select bbox] gx1 gy1 gx2 gy2
     select clear
     select area
@@ -79,20 +79,23 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 
 # Mirror
 
-# Each row is one 14-finger device, 20/16 um a finger, whose drains are wired to MD (IIN) or MS (RL)
-# in pairs. The end fingers are dummies on VSS. Rows alternate the pair order, so both devices share
-# one centroid over every two rows. Fingers of 20 um rather than 10 halve the devices that every
-# channel simulation has to evaluate.
-set finger_w 20.0
+# Each row is one 14-finger native thick-oxide device whose drains are wired to MD (IIN) or MS (RL) in
+# pairs. The end fingers are dummies on VSS. Rows alternate the pair order, so both devices share one
+# centroid over every two rows. Few wide fingers keep the devices that every channel simulation
+# evaluates few. The taps above and below each row must reach every point of its diffusion within
+# 15 um (LU.2), so 28 um is near the widest finger: 30 um fails, and so does a wider tap gap.
+set finger_w 28.0
 set half_w [expr {$finger_w / 2}]
-set pitch_finger 16.29
-set rows 8
-set pitch_row [expr {$finger_w + 3.0}]
-set ring_x 115.5
-set ring_bottom [expr {-$half_w - 1.5}]
-set ring_top [expr {($rows - 1) * $pitch_row + $half_w + 2.5}]
-set bus_iin 118.5
-set bus_rl 121.0
+set pitch_finger 25.29
+set rows 4
+set tap_above 0.85
+set tap_below 0.7
+set pitch_row [expr {$finger_w + $tap_above + $tap_below}]
+set ring_x [expr {7 * $pitch_finger + 1.47}]
+set ring_bottom [expr {-$half_w - $tap_below}]
+set ring_top [expr {($rows - 1) * $pitch_row + $half_w + $tap_above}]
+set bus_iin [expr {$ring_x + 3.0}]
+set bus_rl [expr {$ring_x + 5.5}]
 set order_even {A B B A A B}
 set order_odd {B A A B B A}
 
@@ -101,7 +104,7 @@ proc finger {k} { global pitch_finger; return [expr {($k - 6.5) * $pitch_finger}
 
 for {set r 0} {$r < $rows} {incr r} {
     set cy [expr {$r * $pitch_row}]
-    device nfet_01v8_lvt 0 $cy [list w $finger_w l 16 nf 14 topc 1 botc 0]
+    device nfet_05v0_nvt 0 $cy [list w $finger_w l 25 nf 14 topc 1 botc 0]
     set pad [expr {$cy + $half_w + 0.275}]
 
     # row lines: VSS, MD drain, MS drain, gate
@@ -138,16 +141,17 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# guard ring, p-tap on VSS, and a tap in li between neighbouring rows to keep every finger within the
-# 15 um latch-up distance
+# Guard ring and row taps in thick-oxide p-tap, so that the thick-oxide area generated around the
+# devices covers the whole mirror in one piece. The row taps and the top side are li only, clear of
+# the gate lines' m1.
 for {set r 0} {$r < $rows - 1} {incr r} {
-    set y [expr {$r * $pitch_row + $half_w + 1.9}]
-    tap psd psc -$ring_x $y $ring_x $y 0
+    set y [expr {$r * $pitch_row + $half_w + $tap_above}]
+    tap mvpsd mvpsc -$ring_x $y $ring_x $y 0
 }
-tap psd psc -$ring_x $ring_bottom $ring_x $ring_bottom
-tap psd psc -$ring_x $ring_top $ring_x $ring_top
-tap psd psc -$ring_x $ring_bottom -$ring_x $ring_top
-tap psd psc $ring_x $ring_bottom $ring_x $ring_top
+tap mvpsd mvpsc -$ring_x $ring_bottom $ring_x $ring_bottom
+tap mvpsd mvpsc -$ring_x $ring_top $ring_x $ring_top 0
+tap mvpsd mvpsc -$ring_x $ring_bottom -$ring_x $ring_top
+tap mvpsd mvpsc $ring_x $ring_bottom $ring_x $ring_top
 
 # mirror buses, m3
 set last_row [expr {($rows - 1) * $pitch_row}]
@@ -162,7 +166,7 @@ label_on IIN m3 [expr {$bus_iin - 0.5}] -0.5 [expr {$bus_iin + 0.5}] [expr {$las
 # the feedback from stage 6 included, so has the same length and neighbours, and the long tracks do
 # not couple neighbouring phases, which swing the other way.
 set stages 7
-set x0 125.0
+set x0 [expr {$ring_x + 9.5}]
 set width 7.0
 set y0 $ring_bottom
 set yn [expr {$y0 + 15.0}]
@@ -198,7 +202,8 @@ set inputs {
 }
 
 # rails
-tap psd psc $ring_x $y0 [expr {$x_end - 0.25}] $y0
+rect li $ring_x [expr {$y0 - 0.165}] [expr {$ring_x + 2.0}] [expr {$y0 + 0.165}]
+tap psd psc [expr {$ring_x + 2.0}] $y0 [expr {$x_end - 0.25}] $y0
 rect m1 [expr {$bus_rl - 0.5}] [expr {$y0 + 1.0}] $x_end [expr {$y0 + 2.0}]
 via1 $bus_rl [expr {$y0 + 1.5}]
 via2 $bus_rl [expr {$y0 + 1.5}]

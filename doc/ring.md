@@ -1,6 +1,6 @@
 # Ring
 
-Each side has one current-starved ring of seven cascode stages, `spice/ring.spice`. The transconductor's drain current enters the diode of `ring_mirror`, and its 1:1 sink pulls the ring's bottom rail RL down from VDD, so the sink is the ring's starving device and the phases swing between RL and VDD. The mirror (960/16 um nfet_01v8_lvt, both devices) is this large for its flicker noise, which is the largest line of the input noise, and it keeps the diode's VGS near 0.5 V so that the input devices stay saturated.
+Each side has one current-starved ring of seven cascode stages, `spice/ring.spice`. The transconductor's drain current enters the diode of `ring_mirror`, and its 1:1 sink pulls the ring's bottom rail RL down from VDD, so the sink is the ring's starving device and the phases swing between RL and VDD. Both mirror devices are native thick-oxide NMOS (nfet_05v0_nvt, 672/25 um). Their threshold near zero holds the diode's VGS near 0.35 V, so the input devices stay saturated even at fs, 125 C and 1.62 V (there the diode reads 0.33 V at zero input and 0.36 V at +FS, and the input device keeps 0.13 V, from `signoff sim signoff/crossings/trovco_crossings.toml headroom --corner fs_hot` on the schematic, 2026-12-22), and their 16,800 um2 each keep down the flicker noise, the largest line of the input noise.
 
 A stage (`xschem/ring_stage.sch`) is an inner inverter between an outer PMOS and an outer NMOS. The outer PMOS is gated from the previous stage's node between its NMOS devices, and the outer NMOS from the previous stage's node between its PMOS devices. Both outer devices are on except near a transition, so the inner inverter drives only the next stage's inner gates, about half the load of a plain inverter of the same area (Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells, Section 2.2.1). All four devices are low-threshold and 25/0.8 um, 80 um2 a stage. The first cut used 10/2 um and left the sink only 0.23 V (see `doc/failures/ring-stage-too-weak.md`).
 
@@ -72,9 +72,11 @@ The ring is drawn by one Magic script, `layout/ring.tcl`, which places every tra
 
 ### Floorplan
 
-The mirror takes the left of the cell. It has 8 rows, and each row is one 14-finger nfet_01v8_lvt of 20/16 um a finger. The two end fingers are dummies with gate, source and drain on VSS. The twelve inner fingers share their drains in pairs, and the pairs go to MD (drain on IIN) or MS (drain on RL) in the order A B B A A B, while the next row uses B A A B B A. Both devices so have 48 fingers, the same centroid over every two rows and the same number of neighbours of either kind. Each row has its own m2 lines for VSS, IIN and RL, and these reach two m3 buses on the right of the array, IIN and RL. A p-tap guard ring on VSS surrounds the array. The rows are 228 um long, so an li tap also runs between neighbouring rows, which keeps every finger within Magic's 15 um latch-up distance (LU.2). The fingers are 20 um rather than 10 um, which halves the devices that every channel simulation evaluates (140 in the extracted ring instead of 252).
+The mirror takes the left of the cell. It has 4 rows, and each row is one 14-finger nfet_05v0_nvt of 28/25 um a finger, from the kit's generator, which also draws the thick-oxide and native implant layers. The two end fingers are dummies with gate, source and drain on VSS. The twelve inner fingers share their drains in pairs, and the pairs go to MD (drain on IIN) or MS (drain on RL) in the order A B B A A B, while the next row uses B A A B B A. Both devices so have 24 fingers, the same centroid over every two rows and the same number of neighbours of either kind. Each row has its own m2 lines for VSS, IIN and RL, and these reach two m3 buses on the right of the array, IIN and RL. A p-tap guard ring on VSS surrounds the array, and an li tap runs between neighbouring rows. Every tap of the mirror is thick-oxide p-tap (mvpsd), so the thick-oxide area that Magic draws around the devices covers the whole mirror in one piece and none of its edges crosses a device. The stages' own p-tap is thin-oxide and starts 2 um right of the guard ring, joined to it in li.
 
-The seven stages stand right of the buses in 7 um columns. The upper (P) row of each column holds M1 and M2, the lower (N) row M4 and M3, all single 25/0.8 um fingers. The P row sits in one n-well with the VDD rail and its n-tap on top, and the N row stands on the RL rail (m1), which in turn sits on the guard ring's bottom side, drawn on under the stages as their p-tap. Each column has an n-tap in the P row and a p-tap in the N row on its left, and the last one has both on its right too.
+The fingers are as wide as latch-up allows. Every point of the diffusion must lie within 15 um of a tap contact (LU.2 in Magic's full rules), and the taps sit 0.85 um above each row (beyond its gate contacts) and 0.7 um below it, so a finger may be at most about 28.4 um wide. A first cut with 30 um fingers (720 um a device) gave 52 LU.2 errors, one in the middle of every inner source and drain strip, so the devices became 672/25 um. Each finger is a device that every channel simulation evaluates, and the extracted ring now holds 84 of them (56 mirror fingers with the dummies, and 28 stage devices), against 140 for the earlier mirror of 8 rows of 20/16 um nfet_01v8_lvt fingers.
+
+The seven stages stand right of the buses in 7 um columns. The upper (P) row of each column holds M1 and M2, the lower (N) row M4 and M3, all single 25/0.8 um fingers. The P row sits in one n-well with the VDD rail and its n-tap on top, and the N row stands on the RL rail (m1), which in turn sits on that p-tap. Each column has an n-tap in the P row and a p-tap in the N row on its left, and the last one has both on its right too.
 
 ### Stage wiring
 
@@ -82,7 +84,7 @@ The stage-to-stage wires run in a channel between the P and N rows. It holds one
 
 The script takes the inputs of each stage (IN, PIN, NIN) from a table written like the instance lines of `spice/ring.spice`, so the two can be read side by side. The ports (VDD, VSS, IIN, PH0..PH6) and the internal nets RL, P0..P6 and N0..N6 are labelled on metal in the top cell. The benches therefore probe `v(xdut.p0)`, `v(xdut.rl)` and `v(xdut.xringp.p0)` on the extracted ring under the same names as on the schematic.
 
-The cell is 290.1 x 185.5 um, 53,900 um2 (`ring.area_um2` from `signoff run signoff/ring.toml`, 2026-12-22). The mirror with its guard ring takes 231.5 x 185.5 um of that for 30,720 um2 of gate, and the buses and stages the remaining 58.5 um of width.
+The cell is 416.1 x 119.0 um, 49,609 um2 (`ring.area_um2` from `signoff run signoff/ring.toml`, 2026-12-22). The mirror with its guard ring takes 357.5 x 118.7 um of that for 33,600 um2 of active gate, and the buses and stages the remaining 58.5 um of width. After a change to the script or to a leaf schematic, `make netlists` and `make -B layout` rebuild the views, `signoff run signoff/ring.toml` checks them, and `signoff extract signoff/trovco.toml ring` writes the extracted netlist that the channel benches use (`build/extracted/ring.spice`).
 
 ### Schematic against extracted
 
@@ -90,18 +92,21 @@ The table compares the ring bench (`benches/ring.sp`, with the channel's readout
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| Rest frequency at 100 uA, `f0_mhz` | tt | 49.94 MHz | 43.53 MHz |
-| | ss_cold | 50.35 MHz | 43.27 MHz |
-| | ff_hot | 46.21 MHz | 40.99 MHz |
-| Ring voltage VDD - RL, `vring` | tt | 1.008 V | 1.005 V |
-| | ss_cold | 1.074 V | 1.073 V |
-| | ff_hot | 0.956 V | 0.952 V |
-| Frequency at 200 uA, `f_over_mhz` | tt | 77.02 MHz | 68.09 MHz |
-| | ss_cold | 79.77 MHz | 69.53 MHz |
-| | ff_hot | 69.90 MHz | 62.69 MHz |
+| Rest frequency at 100 uA, `f0_mhz` | tt | 49.63 MHz | 43.24 MHz |
+| | ss_cold | 50.47 MHz | 43.39 MHz |
+| | ff_hot | 47.37 MHz | 42.05 MHz |
+| Ring voltage VDD - RL, `vring` | tt | 1.006 V | 1.004 V |
+| | ss_cold | 1.075 V | 1.073 V |
+| | ff_hot | 0.965 V | 0.961 V |
+| Sink current, `isink_ua` | tt | 100.74 uA | 100.74 uA |
+| | ss_cold | 100.21 uA | 100.21 uA |
+| | ff_hot | 106.96 uA | 106.98 uA |
+| Frequency at 200 uA, `f_over_mhz` | tt | 77.14 MHz | 68.20 MHz |
+| | ss_cold | 80.23 MHz | 70.13 MHz |
+| | ff_hot | 71.09 MHz | 63.78 MHz |
 
-The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At tt one run of the ring bench takes 45 s of CPU on the schematic and 67 s on the extracted ring.
+The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At ff_hot the sink carries 7% more than the diode, because the native device's drain current still rises with drain voltage at L = 25 um, and the sink sits at about 1.0 V while the diode sits at its VGS. At tt one run of the ring bench takes 52 s of CPU on the schematic and 63 s on the extracted ring.
 
-`signoff/ring.toml` cannot use the channel's readout, which is not drawn, so its bench `benches/ring_drawn.sp` hangs on each phase the readout's input gates (the NMOS and PMOS inputs of two samplers and one level-shifter or dummy gate) and 10 fF. On the extracted ring it reads 43.44 MHz at tt, 43.20 MHz at ss_cold and 40.89 MHz at ff_hot (`signoff run signoff/ring.toml`, 2026-12-22), against the specification's 12 MHz. One run takes 22 s of CPU at tt.
+`signoff/ring.toml` cannot use the channel's readout, which is not drawn, so its bench `benches/ring_drawn.sp` hangs on each phase the readout's input gates (the NMOS and PMOS inputs of two samplers and one level-shifter or dummy gate) and 10 fF. On the extracted ring it reads 43.16 MHz at tt, 43.32 MHz at ss_cold and 41.95 MHz at ff_hot (`signoff run signoff/ring.toml`, 2026-12-22), against the specification's 12 MHz. One run takes 17 s of CPU at tt.
 
 Two planted faults are judged in `signoff/ring.toml`. `tests/faults/ring_feedback_wrong_phase.patch` lands the feedback of stage 0 on the tracks of stage 5 in the layout only, and LVS fails. `tests/faults/ring_stage_outer_gates_swapped.patch` swaps the outer gates of stage 3 (P2 and N2) in the netlist and the layout alike. LVS still matches, but the ring stalls (the sink carries 1.0 nA at tt), and `ring_f0` has no value at any corner.
