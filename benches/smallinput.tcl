@@ -8,11 +8,10 @@ foreach script {counts drift runstats} {
 set fs 2.048e6
 set window 36
 
-# Windows of 36 reads: level 0 from edge 4, level 1 from edge 43 (step at edge 40)
-set modes {
-    levels {levels {0.2e-3 1e-3} first {4 43} clocks 79}
-    zero   {levels {0}           first {4}    clocks 40}
-}
+# One level a run, from the row's din (differential volts, 0 by default): the
+# window of 36 reads starts at edge 4, after reset and one settling sample
+set first 4
+set clocks 40
 
 proc fail {message} {
     puts stderr "smallinput: $message"
@@ -44,31 +43,30 @@ proc ngspice {folder deck log} {
     }
 }
 
-if {[llength $argv] != 1 || ![dict exists $modes [lindex $argv 0]]} {
-    fail "usage: tclsh benches/smallinput.tcl levels|zero"
+if {[llength $argv] != 0} {
+    fail "usage: tclsh benches/smallinput.tcl, with the level in SIGNOFF_DIN"
 }
-set mode [dict get $modes [lindex $argv 0]]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         fail "$name is not set; run the bench through signoff"
     }
 }
+set din 0
+if {[info exists env(SIGNOFF_DIN)]} {
+    set din $env(SIGNOFF_DIN)
+}
+if {![string is double -strict $din] || abs($din) > 0.2} {
+    fail "level \"$din\" is not a differential input within full scale, in volts"
+}
 set folder $env(SIGNOFF_DIR)
 cd $folder
-set levels [dict get $mode levels]
-set din1 [lindex $levels end]
 set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
-    @LOGIC@ [file join $folder logic.spice] \
-    @LEVELS@ $levels @DIN0@ [lindex $levels 0] @DIN1@ $din1 @CLOCKS@ [dict get $mode clocks]]
+    @LOGIC@ [file join $folder logic.spice] @DIN@ $din @CLOCKS@ $clocks]
 
 # reference: rings and transconductor alone, at tolerances that hold their relative phase
 fill [file join $root benches smallinput_ref.sp] [file join $folder ref.sp] $map
 ngspice $folder ref.sp ref.log
-set names {}
-for {set k 0} {$k < [llength $levels]} {incr k} {
-    lappend names fdiff_hz_$k fp_hz_$k fn_hz_$k
-}
-if {[catch {drift::figures [file join $folder ref.log] $names} reference]} {
+if {[catch {drift::figures [file join $folder ref.log] {fdiff_hz fp_hz fn_hz}} reference]} {
     fail $reference
 }
 
@@ -80,38 +78,27 @@ ngspice $folder chan.sp chan.log
 if {[catch {
     set table [wrdata::read [file join $folder counts.txt]]
     set samples [counts::samples $table $env(SIGNOFF_VDD)]
-    set cost [runstats::figures [file join $folder chan.log] [dict get $mode clocks]]
+    set cost [runstats::figures [file join $folder chan.log] $clocks]
 } message]} {
     fail $message
 }
 
-set worst 0
-set k 0
-foreach din $levels first [dict get $mode first] {
-    if {[catch {
-        set counts [counts::window $samples $first $window]
-        lassign [drift::compare $counts [dict get $reference fdiff_hz_$k] $fs] sum expected error
-    } message]} {
-        fail "level $k: $message"
-    }
-    puts "counts at level $k: $counts"
-    puts [format "din_mv_%d = %.4g" $k [expr {$din * 1e3}]]
-    puts [format "fdiff_khz_%d = %.5g" $k [expr {[dict get $reference fdiff_hz_$k] / 1e3}]]
-    puts [format "expected_counts_%d = %.4g" $k $expected]
-    puts [format "counted_%d = %d" $k $sum]
-    puts [format "error_counts_%d = %.4g" $k $error]
-    if {abs($error) > $worst} {
-        set worst [expr {abs($error)}]
-    }
-    incr k
+if {[catch {
+    set counts [counts::window $samples $first $window]
+    lassign [drift::compare $counts [dict get $reference fdiff_hz] $fs] sum expected error
+} message]} {
+    fail $message
 }
-puts [format "error_counts = %.4g" $worst]
+puts "counts: $counts"
+puts [format "din_mv = %.4g" [expr {$din * 1e3}]]
+puts [format "fdiff_khz = %.5g" [expr {[dict get $reference fdiff_hz] / 1e3}]]
+puts [format "expected_counts = %.4g" $expected]
+puts [format "counted = %d" $sum]
+puts [format "error_counts = %.4g" [expr {abs($error)}]]
 
 # offset before correction, counts a sample, from the reference and from the channel
-if {[lindex $argv 0] eq "zero"} {
-    puts [format "offset_counts = %.4g" [expr {14.0 * [dict get $reference fdiff_hz_0] / $fs}]]
-    puts [format "channel_offset_counts = %.4g" [expr {$sum / double($window)}]]
-}
+puts [format "offset_counts = %.4g" [expr {14.0 * [dict get $reference fdiff_hz] / $fs}]]
+puts [format "channel_offset_counts = %.4g" [expr {$sum / double($window)}]]
 foreach {name value} $cost {
     puts [format "%s = %.4g" $name $value]
 }

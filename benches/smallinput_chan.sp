@@ -1,4 +1,4 @@
-* smallinput channel: whole channel with its logic, each level held for 38 sample clocks
+* smallinput channel: whole channel with its logic at one constant input
 
 .include @HEADER@
 .include @NETLIST@
@@ -7,14 +7,11 @@
 
 .param ts=488.28125n
 .param edge0=100n
-.param din0=@DIN0@
-.param din1=@DIN1@
-.param tstep={edge0 + 40*ts + 5n}
+.param din=@DIN@
 .param tstop={edge0 + @CLOCKS@*ts}
 
-* levels through a real source, the step 5 ns after a sample clock edge
-vinp srcp 0 pwl(0 {0.3 + din0/2} {tstep} {0.3 + din0/2} {tstep + 2n} {0.3 + din1/2})
-vinn srcn 0 pwl(0 {0.3 - din0/2} {tstep} {0.3 - din0/2} {tstep + 2n} {0.3 - din1/2})
+vinp srcp 0 {0.3 + din/2}
+vinn srcn 0 {0.3 - din/2}
 rsp srcp inp 1k
 rsn srcn inn 1k
 

@@ -1,12 +1,12 @@
-* smallinput reference: both rings and their transconductor without the logic, one transient a level
+* smallinput reference: both rings and their transconductor without the logic
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/channel.spice
 
 vdd vdd 0 {vdd}
-vinp srcp 0 0.3
-vinn srcn 0 0.3
+vinp srcp 0 {0.3 + @DIN@/2}
+vinn srcn 0 {0.3 - @DIN@/2}
 rsp srcp inp 1k
 rsn srcn inn 1k
 
@@ -31,30 +31,22 @@ cckn ckn 0 5f
 
 .control
 set num_threads=1
-let level = 0
-foreach din @LEVELS@
-  let vp = 0.3 + $din/2
-  let vn = 0.3 - $din/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
-  tran 0.2n 2.8u
-  let dp = v(xdut.php0) - v(xdut.php1)
-  let dn = v(xdut.phn0) - v(xdut.phn1)
-  let tp = 0
-  let tn = 0
-  meas tran tp trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=81
-  meas tran tn trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=81
-  if tp > 0
-    if tn > 0
-      let fp = 80 / tp
-      let fn = 80 / tn
-      let fdiff = fp - fn
-      echo "fp_hz_$&level = $&fp"
-      echo "fn_hz_$&level = $&fn"
-      echo "fdiff_hz_$&level = $&fdiff"
-    end
+run
+let dp = v(xdut.php0) - v(xdut.php1)
+let dn = v(xdut.phn0) - v(xdut.phn1)
+let tp = 0
+let tn = 0
+meas tran tp trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=81
+meas tran tn trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=81
+if tp > 0
+  if tn > 0
+    let fp = 80 / tp
+    let fn = 80 / tn
+    let fdiff = fp - fn
+    echo "fp_hz = $&fp"
+    echo "fn_hz = $&fn"
+    echo "fdiff_hz = $&fdiff"
   end
-  let level = level + 1
 end
 .endc
 .end
