@@ -96,9 +96,11 @@ puts [format "expected_counts = %.4g" $expected]
 puts [format "counted = %d" $sum]
 puts [format "error_counts = %.4g" [expr {abs($error)}]]
 
-# offset before correction, counts a sample, from the reference and from the channel
-puts [format "offset_counts = %.4g" [expr {14.0 * [dict get $reference fdiff_hz] / $fs}]]
-puts [format "channel_offset_counts = %.4g" [expr {$sum / double($window)}]]
+# offset before correction at zero input, counts a sample, from the reference and from the channel
+if {$din == 0} {
+    puts [format "offset_counts = %.4g" [expr {14.0 * [dict get $reference fdiff_hz] / $fs}]]
+    puts [format "channel_offset_counts = %.4g" [expr {$sum / double($window)}]]
+}
 foreach {name value} $cost {
     puts [format "%s = %.4g" $name $value]
 }
