@@ -21,9 +21,10 @@ cckn ckn 0 5f
 
 .ic v(xdut.xringp.p0)=1.8 v(xdut.xringn.p0)=1.8
 
-* the whole-channel decks' integration, which the small_input rows hold to a converged run
-.options klu reltol=2e-3 method=gear
-.tran 1n 1.1u
+* The rings' relative phase needs the reference tolerances here. Gear at reltol=2e-3 with
+* a 1 ns step locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
+.options klu
+.tran 0.2n 1.1u
 
 .control
 set num_threads=1
@@ -39,7 +40,7 @@ let fdiff_mhz = 20 / tp_low / 1e6 - 20 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
-tran 1n 1.1u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_high trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
@@ -50,7 +51,7 @@ let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 1n 1.1u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
@@ -62,7 +63,7 @@ let fn_mhz = 20 / tn_pos / 1e6
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 1n 1.1u
+tran 0.2n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
