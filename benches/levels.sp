@@ -60,10 +60,10 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) i(vdd)
 
-* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
-* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
-.options klu reltol=2e-3 method=gear
-.tran 1n 14.1u
+* Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
+* small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
+.options klu
+.tran 1n 14.1u 0 0.2n
 
 .control
 set num_threads=1

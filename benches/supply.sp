@@ -21,8 +21,8 @@ cckn ckn 0 5f
 
 .ic v(xdut.xringp.p0)=1.8 v(xdut.xringn.p0)=1.8
 
-* The rings' relative phase needs the reference tolerances here. Gear at reltol=2e-3 with
-* a 1 ns step locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
+* The zero-input runs need the channel decks' 0.2 ns steps. Gear at reltol=2e-3 with 1 ns
+* steps locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
 .options klu
 .tran 0.2n 1.1u
 
@@ -47,11 +47,12 @@ meas tran tp_high trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
 meas tran tn_high trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
 let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
 
-* +FS at 1.8 V
+* +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves
+option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 0.2n 1.1u
+tran 1n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
@@ -63,7 +64,7 @@ let fn_mhz = 20 / tn_pos / 1e6
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 0.2n 1.1u
+tran 1n 1.1u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21

@@ -33,10 +33,10 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 .save v(clks) v(sclk) v(so) v(test) v(ckp) v(ckn)
 
-* Gear at reltol=2e-3 and a 1 ns step keeps the two rings' relative phase (row small_input).
-* Gear at 3e-3, and the trapezoidal rule at 2e-3 with a 0.5 ns step, pulled the rings into lock.
-.options klu reltol=2e-3 method=gear
-.tran 1n {edge0 + 68*ts + 40*sclk_period}
+* Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
+* small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
+.options klu
+.tran 1n {edge0 + 68*ts + 40*sclk_period} 0 0.2n
 
 .control
 set num_threads=1

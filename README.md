@@ -4,7 +4,7 @@ trovco is a differential open-loop VCO-ADC channel for audio and biopotential si
 
 ```
                  TEST, TSEL
-INP --TG--+                         INN drain --> ring P (lvt mirror sink, 7 cascode stages from VDD)
+INP --TG--+                         INN drain --> ring P (native mirror sink, 7 cascode stages from VDD)
           | gm: lvt PMOS pair,      INP drain --> ring N (the same)
 INN --TG--+ n-wells on VDD,
           | 2 x 100 uA tails,       ring P phases --> 7 SAFF --> DP[6:0] --+
@@ -13,7 +13,7 @@ testref --TG (test mode)            PH0/PH1 --> level shifter --> CKP ---+--> lo
 bias (beta multiplier, start-up) --> VBP           CLKS samples all 14 SAFFs
 ```
 
-The transconductor's drains steer the two rings in opposite directions. Each ring's phase is read by seven StrongARM samplers at every sample clock, and the logic adds the ring's cycle count to that phase, differences it once per sample and subtracts the two sides, so OUT = P - N follows INP - INN.
+The transconductor's drains steer the two rings in opposite directions. Each ring's phase is read by seven StrongARM samplers with NMOS and PMOS input pairs at every sample clock, and the logic adds the ring's cycle count to that phase, differences it once per sample and subtracts the two sides, so OUT = P - N follows INP - INN.
 
 ## Results
 
@@ -38,13 +38,16 @@ Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the last line o
 
 ## Getting started
 
-The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl 8.6 with tcllib, make) and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every figure against the specification's locked rows.
+The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Tcl 8.6 with tcllib, make, and KLayout's Python module in `$PYTHON_EXE` for the layout picture) and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on this machine, which judges every figure against the specification's locked rows.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the ring in Magic (`layout/ring.tcl`) into `build/layout/ring.mag` and a GDS beside it |
+| `make layout-png` | renders `doc/ring_layout.png` from that GDS with KLayout |
 | `make channel` | builds the netlists and the logic, then runs the whole channel with its logic at typical over five DC levels and prints its counts and figures |
 | `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
 | `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
+| `make crossings` | runs headroom, ring, sampler, start-up and noise at the ten crossings of `signoff/crossings/trovco_crossings.toml`, outside CI (`doc/crossings.md`) |
 | `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (32 minutes for the rows and 9 more for the planted fault on 8 cores, see `doc/runtime.md`) |
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
@@ -53,8 +56,9 @@ CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff ru
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | leaf cells: bias, gm, tgate, testref, ring_mirror, ring_stage, saff, lvlshift |
-| `spice/` | the levels above them: ring, readout, channel, and the logic as an XSPICE block |
+| `xschem/` | leaf cells: bias, gm, tgate, testref, ring_mirror, ring_stage, saff, lvlshift, and plain_stage for the comparison ring |
+| `layout/` | the Magic script of the ring and the script of its picture |
+| `spice/` | the levels above them: ring, plain_ring, readout, channel, and the logic as an XSPICE block |
 | `rtl/` | the logic in SystemVerilog |
 | `benches/` | one ngspice deck a bench, with its Tcl post script |
 | `scripts/` | measurement scripts (counts, levels, ramp, edges, settling, run cost) |

@@ -6,12 +6,12 @@ A stage (`xschem/ring_stage.sch`) is an inner inverter between an outer PMOS and
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rest frequency at 100 uA, `f0_mhz` | 50.1 MHz | 50.4 MHz | 46.5 MHz |
-| Ring voltage VDD - RL, `vring` | 1.01 V | 1.07 V | 0.96 V |
-| Sink current, `isink_ua` | 101.7 uA | 99.8 uA | 102.8 uA |
-| Frequency at 200 uA, `f_over_mhz` | 77.3 MHz | 79.9 MHz | 70.3 MHz |
+| Rest frequency at 100 uA, `f0_mhz` | 43.24 MHz | 43.39 MHz | 42.05 MHz |
+| Ring voltage VDD - RL, `vring` | 1.004 V | 1.073 V | 0.961 V |
+| Sink current, `isink_ua` | 100.74 uA | 100.21 uA | 106.98 uA |
+| Frequency at 200 uA, `f_over_mhz` | 68.20 MHz | 70.13 MHz | 63.78 MHz |
 
-The figures come from `signoff sim signoff/trovco.toml ring --corner CORNER` on the schematic netlists, with each phase loaded by its readout (two sampler inputs, one level-shifter or dummy gate and 10 fF). The rest frequency barely moves over the corners because the ring voltage adjusts to carry the sink's current, and the phase load is set by the same gate oxide at every corner. The frequency grows less than the current, 1.5 times for twice the current at tt, because Vring rises with it. That curvature is one of the two sources of distortion that the model will take from these benches.
+The figures come from `signoff sim signoff/trovco.toml ring --corner CORNER` on the extracted ring (capacitance only) on 2026-12-22, with each phase loaded by its readout (two sampler inputs, one level-shifter or dummy gate and 10 fF). The schematic's figures stand beside them in the Layout section. The rest frequency barely moves over the corners because the ring voltage adjusts to carry the sink's current, and the phase load is set by the same gate oxide at every corner. The frequency grows less than the current, 1.6 times for twice the current at tt, because Vring rises with it. That curvature is one of the two sources of distortion that the model will take from these benches.
 
 ## Plain ring for comparison
 
