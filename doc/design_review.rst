@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 17
      - The whole-channel decks locked the two rings through the simulator's time grid, so 0.1% and 0.5% of full scale read 1 and 17 counts over 36 samples instead of 4.4 and 22.2, hiding offsets, mismatch and small inputs.
      - High
-     - Gear integration at ``reltol=2e-3`` with a 1 ns step and ``xtrtol=7`` in every whole-channel deck (``doc/failures/rings-locked-by-the-simulator.md``).
+     - Every whole-channel deck, and the zero-input runs of the supply bench, take steps of at most 0.2 ns at the default ``reltol``, with ``xtrtol=7`` where bridges force trtol (``doc/failures/rings-locked-by-the-simulator.md``).
      - The project rows ``small_input`` (0.1% and 0.5%, every corner) and ``small_input_mismatch`` (zero input, two mismatch samples, every corner), which compare the channel's count with a converged run of the rings alone.
    * - 18
      - A levels run whose sample clock had 1 ns edges through 2 kOhm stopped with a time reversal in the Icarus shim, because d_cosim cut an analog step back to the logic's time and a rejected step then fed the logic an event from its past.

@@ -1,18 +1,23 @@
 # Simulation cost
 
-The whole-channel transients set the length of a sign-off run. The first typical run of the levels bench, with ngspice's default tolerances and a 0.5 ns step, took 5.66 ms a timepoint and 34.3 CPU seconds a sample clock, on a machine that was running other simulations beside it. With `reltol=2e-3` and a 1 ns step (see `doc/failures/channel-transient-cost.md`) the ramp in a whole `signoff run` took 3.57 ms a timepoint and 15.4 CPU seconds a sample clock. Both figures are printed by the benches themselves (`ms_per_timepoint`, `cpu_s_per_sample`).
+The whole-channel transients set the length of a sign-off run. Three things made them dearer in this round. The drawn ring is extracted with its wiring capacitance and one device a finger (84 devices a ring against 30 in the schematic), the samplers carry a second input pair, and every deck that holds both rings now takes steps of at most 0.2 ns, because looser settings locked the rings together through the simulator (`doc/failures/rings-locked-by-the-simulator.md`). The levels bench at tt went from 3.6 ms a timepoint and 15 CPU s a sample clock to 10.3 ms and 27.6 s. Each channel bench prints its own `ms_per_timepoint` and `cpu_s_per_sample`.
 
-Each long bench has its `minutes` from these figures, with room for a slower corner and a loaded machine. The table gives the time of each run in the whole `signoff run signoff/trovco.toml` that `.ci/run` made on a fresh clone on 2026-12-21, 8 cores, every bench at every corner.
+The table gives the CPU time of one run at tt, from `signoff sim signoff/trovco.toml BENCH --corner tt` on 2026-12-22 on the extracted ring with the native mirror, on a machine running six to nine other simulations. The runs a whole `signoff run` makes follow from the rows.
 
-| Bench | Simulated | Time of one run at tt | Runs | minutes |
-|---|---|---|---|---|
-| ring | 2 x 1.4 us, one ring and its readout | 0.4 min | 3 | 10 |
-| noise | .noise, 20 Hz to 20 kHz | under 0.1 min | 3 | 30 (default) |
-| supply | 4 x 1.1 us, both rings, samplers unclocked | 1.5 min a sample (1.9 at ss_cold, 1.6 at ff_hot) | 24 (8 samples at 3 corners) | 20 |
-| levels | 14.1 us, whole channel with logic | 7.6 min (8.8 at the slowest corner) | 3 | 40 |
-| ramp | 51.2 us, whole channel with logic | 26.8 min | 1 | 90 |
-| startup | 14 us from a supply ramp, no logic | 1.4 min (1.7 at ss_cold, 1.5 at ff_hot) | 3 | 20 |
-| logic | Icarus benches and a short cosimulation | 0.2 min | 1 | 5 |
-| testmode | stops at once until the test-mode logic exists | under 0.1 min | 3 | 30 |
+| Bench | Simulated | CPU of one run at tt | Runs in `signoff run` | CPU minutes in all | minutes |
+|---|---|---|---|---|---|
+| ring | 2 x 1.4 us, one ring and its readout | 1.1 min | 3 | 3 | 10 |
+| noise | .noise, then the ring's impulse sensitivity (command) | 3.3 min | 3 | 10 | 15 |
+| supply | 4 x 1.1 us, both rings, samplers unclocked | 4.1 min a sample | 24 (8 samples at 3 corners) | 98 | 20 |
+| levels | 14.1 us, whole channel with logic | 13.3 min | 4 (3 corners and the slow clock at tt) | 53 | 60 |
+| ramp | 51.2 us, whole channel with logic | about 48 min (105 samples at 27.6 s) | 1 | 48 | 110 |
+| startup | 14 us from a supply ramp, no logic | 4.5 min | 3 | 14 | 20 |
+| sampler | 8 sample clocks of the readout at the row case | 1.3 min | 3 | 4 | 10 |
+| smallinput | a 2.8 us reference of the rings, then 19.5 us of the whole channel | about 22 min | 12 (2 levels and 2 samples at 3 corners) | 264 | 60 |
+| logic | Icarus benches and a short cosimulation | 0.2 min | 1 | 0.2 | 5 |
+| testmode | stops at parse until the test-mode logic exists | under 0.1 min | 3 | 0.1 | 30 |
+| ring (signoff/ring.toml) | DRC, LVS, extraction and the drawn ring's row, with its two faults | 2.2 min for the whole run | 1 | 2 | 10 |
 
-The spec check took 1,909 s, and `.ci/run` took 32 minutes of wall time and 96 CPU minutes in all. The planted logic fault, added after that run, reruns levels at the three corners in 521 s, and the next `.ci/run` took 40 minutes and 114 CPU minutes. signoff starts the runs in the order of the rows, so the ramp starts about 5 minutes in, after the supply runs, and its single run sets the end. The ramp's 105 sample clocks are the floor of a whole run, and the XSPICE time-step effect described in the failure note is the main cost left to remove.
+That adds up to about 500 CPU minutes for a whole CI run, five times the 120 minutes aimed at, and a run of about 80 minutes on 8 cores, where the ramp, started after the 24 supply runs, is the longest single run. On a 2-core machine it would not fit the 120 minutes that CI may take. What takes the time is the small-input rows (about half of it), the supply bench's mismatch samples and the three whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp` (6.3 min at tt) and `sampler_offset` have no row and are not run by `signoff run`.
+
+The cheaper settings that were tried, and what they did to the rings, are in the failure note. The next steps to bring the cost down are a readout netlist that the extraction does not split finger by finger, and a sampler with fewer devices.
