@@ -17,22 +17,25 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-Every figure below is from the transistor schematics (xschem netlists with estimated wire loads, no layout yet), simulated by `signoff sim signoff/trovco.toml BENCH --corner CORNER` on 2026-12-21 with ngspice 45 and the kit's combined models. The model rows are not built yet. The whole set is re-run by `signoff run` in CI, whose report lands in `build/signoff/trovco/`.
+The ring is drawn in Magic and every bench that holds it simulates the extracted layout (capacitance only). Every other block is simulated from its xschem schematic. The figures were made on 2026-12-22 with ngspice 45 and the kit's combined models, by `signoff sim signoff/trovco.toml BENCH --corner CORNER` or by a `signoff run` of a clean clone (marked CI), as the last column says. The CI run was stopped after 35 minutes, once the supply bench showed that the gear settings it carried then locked the two rings, and the whole-channel decks were moved to 0.2 ns steps after it. A blank cell was not run on the present decks in this round. The model rows are not built yet. CI re-runs every row with `signoff run`, whose report lands in `build/signoff/trovco/`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 at tt) | 50.1 MHz | 50.4 MHz | 46.5 MHz | ring |
-| Input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 7.70 | 6.99 | 8.78 | noise |
-| The same with the ring estimate of 4 uVrms (stretch) | at most 10 uVrms | 8.68 | 8.05 | 9.65 | noise |
-| Supply sensitivity, worst of 8 mismatch samples (`supply_sensitivity`) | at most 1% of FS deviation | 0.046% | 0.074% | 0.026% | supply |
-| Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 432.6 uA, analog only | | | levels |
-| Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels |
-| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp |
-| Start-up to bias settled and both rings running (`startup`) | at most 10 us | 2.23 us | 3.62 us | 3.73 us | startup |
-| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | 0, 0 | | | logic (Icarus) |
+| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 at tt) | 43.24 MHz | 43.39 MHz | 42.05 MHz | ring, CI |
+| Drawn ring alone (`ring_f0`, `signoff/ring.toml`) | at least 12 MHz | 43.16 MHz | 43.32 MHz | 41.95 MHz | CI, SIGNOFF PASS with DRC, LVS and both ring faults |
+| Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 6.17 | 6.18 | 6.18 | noise, CI |
+| The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 (ring 2.10) | 6.53 (ring 2.10) | 6.96 (ring 3.19) | noise, CI |
+| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037%, 2 of the 8 samples | | | supply |
+| Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 430.9 uA, analog only | | | levels |
+| Five DC levels (`dc_levels`) | 0 errors | 0 | 0 (gear decks) | | levels |
+| Five DC levels, clock edges 1 ns through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | 0 | | | levels |
+| Small inputs, 0.1% and 0.5% of FS, count against the rings (`small_input`) | at most 2 counts in 36 samples | 0.11, 0.11 | | | smallinput |
+| Start-up to bias settled and both rings running (`startup`) | at most 10 us | 2.23 us | 3.62 us | 3.73 us | startup, CI |
+| Sampler code, 1 V phases at 24 cycles a sample (`sampler_code`) | 0 errors | 0 | 0 | 0 | sampler |
+| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | 0, 0 | | | logic (Icarus), CI |
 | Test-mode count, SNDR, model agreement, flow | | not built yet | | | |
 
-At tt the five levels, from -0.8 to +0.8 of full scale, read -98.75, -49.25, 0.0, 49.25 and 98.75 counts a sample, so the gain is about 0.62 counts per mV of differential input, and the analog blocks take 432.6 uA (levels, tt). Over the 100-sample ramp at tt the output runs from -122 to +122 counts and the 3-sample moving sum rises at every step (ramp, tt). The supply current does not yet include the logic, whose routed current comes with the flow.
+At tt the five levels, from -0.8 to +0.8 of full scale, read -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample, so the gain is about 0.56 counts per mV of differential input, and the analog blocks take 430.9 uA (levels, tt). At 0.1% and 0.5% of full scale the channel counted 4 and 20 over 36 samples, against 4.11 and 19.89 from a run of the rings alone (smallinput, tt). With mismatch the supply bench reads a zero-input offset of -0.37 count a sample (-0.34% of the full-scale deviation) in its second sample at tt, and the two sides' full-scale gains agree within 0.15%. The supply current does not yet include the logic, whose routed current comes with the flow. The crossings of the supply, temperature and process ranges are in `doc/crossings.md`, and the ring's layout, its schematic against extracted figures and the phase noise against a plain ring are in `doc/ring.md`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the last line of a run is `SIGNOFF OPEN`, and `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason.
 
@@ -48,7 +51,7 @@ The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE a
 | `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
 | `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
 | `make crossings` | runs headroom, ring, sampler, start-up and noise at the ten crossings of `signoff/crossings/trovco_crossings.toml`, outside CI (`doc/crossings.md`) |
-| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (32 minutes for the rows and 9 more for the planted fault on 8 cores, see `doc/runtime.md`) |
+| `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (about 500 CPU minutes, see `doc/runtime.md`) |
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 

@@ -71,3 +71,45 @@ The ring row (at least 12 MHz) holds at every crossing. The ring holds no kit re
 | ff_hot_rchigh | 0 | 0.159 |
 | tt_rclow | 0 | 0.149 |
 | tt_rchigh | 0 | 0.149 |
+
+## Start-up
+
+`benches/startup.sp`, the whole channel without its logic from a 1 us supply ramp: the later of both rings oscillating and both tails settling within 3% of their operating point.
+
+| Crossing | Rings running (us) | Tails settled (us) | `t_start_us` |
+|---|---|---|---|
+| ss_cold_nom | 1.95 | 4.72 | 4.72 |
+| ff_hot_low | 1.81 | 5.74 | 5.74 |
+| sf_cold | 1.80 | 4.20 | 4.20 |
+| fs_cold | 1.82 | 3.13 | 3.13 |
+| sf_hot | 1.96 | 6.21 | 6.21 |
+| fs_hot | 2.04 | 6.10 | 6.10 |
+| ss_cold_rclow | 1.95 | 5.16 | 5.16 |
+| ff_hot_rchigh | 1.81 | 5.42 | 5.42 |
+| tt_rclow | 1.63 | 3.76 | 3.76 |
+| tt_rchigh | 1.63 | 3.92 | 3.92 |
+
+The start-up row (at most 10 us) holds at every crossing. The tails, not the rings, set the time, and they settle slowest at 125 C. The first `make crossings` run stopped sf_hot and fs_hot at signoff's 20-minute limit while CI ran beside it at a lower priority, so those two come from a second run, `signoff sim signoff/crossings/trovco_crossings.toml startup --corner sf_hot,fs_hot`.
+
+## Noise
+
+`benches/noise.tcl`: the transconductor's input-referred noise from `.noise` over 20 Hz to 20 kHz, the rings' share from their impulse-sensitivity estimate and the channel's frequency gain, and the two added in power (`doc/ring.md`). The ring share is an estimate, since ngspice has no periodic noise analysis. The noise run was started by hand, `signoff sim signoff/crossings/trovco_crossings.toml noise --corner ... -j 2`, once the start-up runs of `make crossings` had stopped it.
+
+| Crossing | Transconductor (uVrms) | Rings, estimate (uVrms) | Total (uVrms) |
+|---|---|---|---|
+| ss_cold_nom | 5.63 | 1.84 | 5.92 |
+| ff_hot_low | 6.21 | 3.34 | 7.05 |
+| sf_cold | 5.64 | 5.60 | 7.95 |
+| fs_cold | 5.64 | 2.06 | 6.01 |
+| sf_hot | 6.85 | 3.57 | 7.73 |
+| fs_hot | 7.02 | 3.43 | 7.81 |
+| ss_cold_rclow | 5.01 | 1.82 | 5.33 |
+| ff_hot_rchigh | 7.57 | 3.53 | 8.36 |
+| tt_rclow | 5.51 | 2.06 | 5.88 |
+| tt_rchigh | 6.77 | 2.34 | 7.16 |
+
+The noise row (at most 10 uVrms) holds at every crossing, and so does the stretch row with the ring estimate added. The ring estimate is largest at sf_cold (5.60 uVrms) and the transconductor's own noise at ff and 125 C with high-resistance passives (7.57 uVrms). We have not traced either to a device yet.
+
+## Summary
+
+No block stopped working at any crossing, and no row was missed. The one device that came within 50 mV of leaving saturation, the input device at fs_hot and ff_hot_low with the nfet_01v8_lvt mirror, was mended by moving the mirror to native NMOS. No crossing case needed a row of its own.
