@@ -17,7 +17,7 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-The ring is drawn in Magic and every bench that holds it simulates the extracted layout (capacitance only). Every other block is simulated from its xschem schematic. The figures were made on 2026-12-22 with ngspice 45 and the kit's combined models, by `signoff sim signoff/trovco.toml BENCH --corner CORNER` or by a `signoff run` of a clean clone (marked CI), as the last column says. The CI run was stopped after 35 minutes, once the supply bench showed that the gear settings it carried then locked the two rings, and the whole-channel decks were moved to 0.2 ns steps after it. A blank cell was not run on the present decks in this round. The model rows are not built yet. CI re-runs every row with `signoff run`, whose report lands in `build/signoff/trovco/`.
+The ring is drawn in Magic and every bench that holds it simulates the extracted layout (capacitance only). Every other block is simulated from its xschem schematic. The figures were made on 2026-12-22 with ngspice 45 and the kit's combined models, by `signoff sim signoff/trovco.toml BENCH --corner CORNER` or by a `signoff run` of a clean clone (marked CI), as the last column says. The CI run was stopped after about 40 minutes, once the supply bench showed that the gear settings it carried then locked the two rings, and the whole-channel decks were moved to 0.2 ns steps after it. A blank cell was not run on the present decks in this round. The model rows are not built yet. CI re-runs every row with `signoff run`, whose report lands in `build/signoff/trovco/`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|

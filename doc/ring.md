@@ -105,6 +105,8 @@ The table compares the ring bench (`benches/ring.sp`, with the channel's readout
 | | ss_cold | 80.23 MHz | 70.13 MHz |
 | | ff_hot | 71.09 MHz | 63.78 MHz |
 
+The supply shift (`supply_sensitivity`, zero-input differential rest frequency from 1.62 to 1.98 V in % of the full-scale deviation) read 0.046%, 0.074% and 0.026% at tt, ss_cold and ff_hot, worst of 8 mismatch samples, on the first schematic with its lvt mirror and estimated wire loads (`signoff run` of the first landing, 2026-12-21). On the extracted ring with the native mirror it reads 0.037% and 0.021% in the first two mismatch samples at tt (`signoff sim signoff/trovco.toml supply --corner tt --samples 2`, 2026-12-22); the eight samples at every corner are left to CI's `signoff run`.
+
 The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At ff_hot the sink carries 7% more than the diode, because the native device's drain current still rises with drain voltage at L = 25 um, and the sink sits at about 1.0 V while the diode sits at its VGS. At tt one run of the ring bench takes 52 s of CPU on the schematic and 63 s on the extracted ring.
 
 `signoff/ring.toml` cannot use the channel's readout, which is not drawn, so its bench `benches/ring_drawn.sp` hangs on each phase the readout's input gates (the NMOS and PMOS inputs of two samplers and one level-shifter or dummy gate) and 10 fF. On the extracted ring it reads 43.16 MHz at tt, 43.32 MHz at ss_cold and 41.95 MHz at ff_hot (`signoff run signoff/ring.toml`, 2026-12-22), against the specification's 12 MHz. One run takes 17 s of CPU at tt.
