@@ -27,15 +27,17 @@ The ring is drawn in Magic and every bench that holds it simulates the extracted
 | The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 (ring 2.10) | 6.53 (ring 2.10) | 6.96 (ring 3.19) | noise, CI |
 | Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037%, 2 of the 8 samples | | | supply |
 | Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 430.9 uA, analog only | | | levels |
-| Five DC levels (`dc_levels`) | 0 errors | 0 | 0 (gear decks) | | levels |
-| Five DC levels, clock edges 1 ns through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | 0 | | | levels |
-| Small inputs, 0.1% and 0.5% of FS, count against the rings (`small_input`) | at most 2 counts in 36 samples | 0.11, 0.11 | | | smallinput |
+| Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels |
+| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp |
+| Five DC levels, clock edges 1 ns through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | 0 | 0 | 0 | levels |
+| Small inputs, 0.1% and 0.5% of FS, count against the rings (`small_input`) | at most 2 counts in 36 samples | 0.11, 0.11 | 0.48, 0.23 | 0.41, 0.23 | smallinput |
+| Zero input with mismatch, the same comparison (`small_input_mismatch`) | at most 2 counts in 36 samples | 0.67, 0.65 (2 samples) | | | smallinput |
 | Start-up to bias settled and both rings running (`startup`) | at most 10 us | 2.23 us | 3.62 us | 3.73 us | startup, CI |
 | Sampler code, 1 V phases at 24 cycles a sample (`sampler_code`) | 0 errors | 0 | 0 | 0 | sampler |
 | Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | 0, 0 | | | logic (Icarus), CI |
 | Test-mode count, SNDR, model agreement, flow | | not built yet | | | |
 
-At tt the five levels, from -0.8 to +0.8 of full scale, read -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample, so the gain is about 0.56 counts per mV of differential input, and the analog blocks take 430.9 uA (levels, tt). At 0.1% and 0.5% of full scale the channel counted 4 and 20 over 36 samples, against 4.11 and 19.89 from a run of the rings alone (smallinput, tt). With mismatch the supply bench reads a zero-input offset of -0.37 count a sample (-0.34% of the full-scale deviation) in its second sample at tt, and the two sides' full-scale gains agree within 0.15%. The supply current does not yet include the logic, whose routed current comes with the flow. The crossings of the supply, temperature and process ranges are in `doc/crossings.md`, and the ring's layout, its schematic against extracted figures and the phase noise against a plain ring are in `doc/ring.md`.
+At tt the five levels, from -0.8 to +0.8 of full scale, read -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample, so the gain is about 0.56 counts per mV of differential input, and the analog blocks take 430.9 uA (levels, tt). At 0.1% and 0.5% of full scale the channel counted 4 and 20 over 36 samples, against 4.11 and 19.89 from a run of the rings alone (smallinput, tt). With mismatch the second sample at tt has a zero-input offset of -0.37 count a sample (-54 kHz, -0.34% of the full-scale deviation) in the supply bench, and the whole channel counted -14 over 36 samples against -13.35 from the rings alone, so the offset reaches the output before any correction. The two sides' full-scale gains agree within 0.15% in both samples. The supply current does not yet include the logic, whose routed current comes with the flow. The crossings of the supply, temperature and process ranges are in `doc/crossings.md`, and the ring's layout, its schematic against extracted figures and the phase noise against a plain ring are in `doc/ring.md`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then the last line of a run is `SIGNOFF OPEN`, and `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason.
 

@@ -10,7 +10,7 @@ The table gives the CPU time of one run at tt, from `signoff sim signoff/trovco.
 | noise | .noise, then the ring's impulse sensitivity (command) | 3.3 min | 3 | 10 | 15 |
 | supply | 4 x 1.1 us, both rings, samplers unclocked | 4.1 min a sample | 24 (8 samples at 3 corners) | 98 | 20 |
 | levels | 14.1 us, whole channel with logic | 13.3 min | 4 (3 corners and the slow clock at tt) | 53 | 60 |
-| ramp | 51.2 us, whole channel with logic | about 48 min (105 samples at 27.6 s) | 1 | 48 | 110 |
+| ramp | 51.2 us, whole channel with logic | 50.9 min | 1 | 51 | 110 |
 | startup | 14 us from a supply ramp, no logic | 4.5 min | 3 | 14 | 20 |
 | sampler | 8 sample clocks of the readout at the row case | 1.3 min | 3 | 4 | 10 |
 | smallinput | a 2.8 us reference of the rings, then 19.5 us of the whole channel | 20 min (2.7 for the reference, 17.3 for the channel) | 12 (2 levels and 2 samples at 3 corners) | 240 | 60 |
@@ -18,6 +18,6 @@ The table gives the CPU time of one run at tt, from `signoff sim signoff/trovco.
 | testmode | stops at parse until the test-mode logic exists | under 0.1 min | 3 | 0.1 | 30 |
 | ring (signoff/ring.toml) | DRC, LVS, extraction and the drawn ring's row, with its two faults | 2.2 min for the whole run | 1 | 2 | 10 |
 
-That adds up to about 480 CPU minutes for a whole CI run, four times the 120 minutes aimed at. On 8 cores we estimate 75 to 85 minutes of wall time, because signoff starts the runs in the order of the rows and the ramp, the longest single run, starts only after the 24 supply runs. On a 2-core machine it would not fit the 120 minutes that CI may take. These are sums of the single runs above, not the time of a whole run: the last clean-clone `.ci/run` was stopped after about 40 minutes, when its supply runs showed the gear settings locking the rings, and no whole run has been made on the present decks. What takes the time is the small-input rows (about half of it), the supply bench's mismatch samples and the three whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp` (6.3 min at tt) and `sampler_offset` have no row and are not run by `signoff run`.
+That adds up to about 475 CPU minutes for a whole CI run, four times the 120 minutes aimed at. On 8 cores we estimate 75 to 85 minutes of wall time, because signoff starts the runs in the order of the rows and the ramp, the longest single run, starts only after the 24 supply runs. On a 2-core machine it would not fit the 120 minutes that CI may take. These are sums of the single runs above, not the time of a whole run: the last clean-clone `.ci/run` was stopped after about 40 minutes, when its supply runs showed the gear settings locking the rings, and no whole run has been made on the present decks. What takes the time is the small-input rows (about half of it), the supply bench's mismatch samples and the three whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp` (6.3 min at tt) and `sampler_offset` have no row and are not run by `signoff run`.
 
 The cheaper settings that were tried, and what they did to the rings, are in the failure note. The next steps to bring the cost down are a readout netlist that the extraction does not split finger by finger, and a sampler with fewer devices.
