@@ -47,12 +47,13 @@ meas tran tp_high trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
 meas tran tn_high trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
 let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
 
-* +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves
+* +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves.
+* The slow ring runs near 27 MHz at ss_cold, so 20 of its periods need 1.4 us
 option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 1n 1.1u
+tran 1n 1.4u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
@@ -64,7 +65,7 @@ let fn_mhz = 20 / tn_pos / 1e6
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 1n 1.1u
+tran 1n 1.4u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
