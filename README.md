@@ -17,7 +17,7 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-The ring is drawn in Magic and every bench that holds it simulates the extracted layout (capacitance only). Every other block is simulated from its xschem schematic. The figures were made on 2026-12-22 with ngspice 45 and the kit's combined models, by `signoff sim signoff/trovco.toml BENCH --corner CORNER` or by a `signoff run` of a clean clone (marked CI), as the last column says. The CI run was stopped after about 40 minutes, once the supply bench showed that the gear settings it carried then locked the two rings, and the whole-channel decks were moved to 0.2 ns steps after it. A blank cell was not run on the present decks in this round. The model rows are not built yet. CI re-runs every row with `signoff run`, whose report lands in `build/signoff/trovco/`.
+The ring is drawn in Magic and every bench that holds it simulates the extracted layout (capacitance only). Every other block is simulated from its xschem schematic. The figures were made on 2026-12-22 with ngspice 45 and the kit's combined models, by `signoff sim signoff/trovco.toml BENCH --corner CORNER` or by a `signoff run` of a clean clone (marked CI), as the last column says. The CI run was stopped after about 40 minutes, once the supply bench showed that the gear settings it carried then locked the two rings, and the whole-channel decks were moved to 0.2 ns steps after it. A later clean-clone CI run on those decks took 2810 s and failed only on the supply bench's full-scale window at ss_cold, since lengthened (`doc/failures/supply-full-scale-window.md`); the ss_cold supply figure is from the lengthened deck. A blank cell was not run on the present decks in this round. The model rows are not built yet. CI re-runs every row with `signoff run`, whose report lands in `build/signoff/trovco/`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The ring is drawn in Magic and every bench that holds it simulates the extracted
 | Drawn ring alone (`ring_f0`, `signoff/ring.toml`) | at least 12 MHz | 43.16 MHz | 43.32 MHz | 41.95 MHz | CI, SIGNOFF PASS with DRC, LVS and both ring faults |
 | Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 6.17 | 6.18 | 6.18 | noise, CI |
 | The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 (ring 2.10) | 6.53 (ring 2.10) | 6.96 (ring 3.19) | noise, CI |
-| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037%, 2 of the 8 samples | | | supply |
+| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037%, 2 of the 8 samples | 0.030%, 2 of the 8 samples | | supply |
 | Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 430.9 uA, analog only | | | levels |
 | Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels |
 | 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp |
