@@ -48,7 +48,7 @@ meas tran tn_high trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
 let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
 
 * +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves.
-* The slow ring runs near 27 MHz at ss_cold, so 20 of its periods need 1.4 us
+* The slow ring runs near 26 MHz at ss_cold: 0.4 us to settle and 0.78 us for 20 periods, so 1.4 us
 option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
