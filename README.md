@@ -25,7 +25,7 @@ The ring is drawn in Magic and every bench that holds it simulates the extracted
 | Drawn ring alone (`ring_f0`, `signoff/ring.toml`) | at least 12 MHz | 43.16 MHz | 43.32 MHz | 41.95 MHz | CI, SIGNOFF PASS with DRC, LVS and both ring faults |
 | Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 6.17 | 6.18 | 6.18 | noise, CI |
 | The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 (ring 2.10) | 6.53 (ring 2.10) | 6.96 (ring 3.19) | noise, CI |
-| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037%, 2 of the 8 samples | 0.030%, 2 of the 8 samples | | supply |
+| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037% worst of 8 samples | 0.030% worst of 8 | 0.021% worst of 8 | supply, CI |
 | Supply current at 1.8 V (`supply_current`) | at most 500 uA, tt | 430.9 uA, analog only | | | levels |
 | Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels |
 | 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp |

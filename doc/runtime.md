@@ -18,6 +18,6 @@ The table gives the CPU time of one run at tt, from `signoff sim signoff/trovco.
 | testmode | stops at parse until the test-mode logic exists | under 0.1 min | 3 | 0.1 | 30 |
 | ring (signoff/ring.toml) | DRC, LVS, extraction and the drawn ring's row, with its two faults | 2.2 min for the whole run | 1 | 2 | 10 |
 
-That adds up to about 475 CPU minutes for a whole CI run, four times the 120 minutes aimed at. On 8 cores we estimate 75 to 85 minutes of wall time, because signoff starts the runs in the order of the rows and the ramp, the longest single run, starts only after the 24 supply runs. On a 2-core machine it would not fit the 120 minutes that CI may take. These are sums of the single runs above. The one whole run on these decks is the clean-clone `.ci/run` of 2026-12-22 made by the project's CI after the last stop: 2810 s of wall time in all, 2761 s of it in `signoff run signoff/trovco.toml`'s spec check, on a machine whose core count that log does not state; it failed only on `supply_sensitivity` at ss_cold (`doc/failures/supply-full-scale-window.md`), whose two full-scale transients now run 1.4 us instead of 1.1 us, about 0.5 CPU minute more a sample (3.0 CPU minutes a sample at ss_cold after the change). Its CPU time was not recorded. What takes the time is the small-input rows (about half of it), the supply bench's mismatch samples and the three whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp` (6.3 min at tt) and `sampler_offset` have no row and are not run by `signoff run`.
+That adds up to about 475 CPU minutes for a whole CI run, four times the 120 minutes aimed at. On 8 cores we estimate 75 to 85 minutes of wall time, because signoff starts the runs in the order of the rows and the ramp, the longest single run, starts only after the 24 supply runs. On a 2-core machine it would not fit the 120 minutes that CI may take. These are sums of the single runs above. The one whole run on these decks is the clean-clone `.ci/run` of 2026-12-22 made by the project's CI after the last stop: 2810 s of wall time in all, 2761 s of it in `signoff run signoff/trovco.toml`'s spec check, on a machine whose core count that log does not state; it failed only on `supply_sensitivity` at ss_cold (`doc/failures/supply-full-scale-window.md`), whose two full-scale transients now run 1.4 us instead of 1.1 us, about 0.5 CPU minute more a sample (3.0 CPU minutes a sample at ss_cold after the change). Its CPU time was not recorded. A second clean-clone `.ci/run` on the lengthened supply deck (2026-12-22, 15:33 to 16:20 UTC, 8 cores) passed: 47.4 minutes of wall time, 2790 s of it in `signoff run signoff/trovco.toml`'s spec check, every row met or pending, `supply_sensitivity` met in all 24 runs (worst 0.037%, tt sample 1). That is within the 60-minute wall aim, but not near 30 minutes, and the CPU sum above is still about four times the 120-minute aim. What takes the time is the small-input rows (about half of it), the supply bench's mismatch samples and the three whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp` (6.3 min at tt) and `sampler_offset` have no row and are not run by `signoff run`.
 
 The cheaper settings that were tried, and what they did to the rings, are in the failure note. The next steps to bring the cost down are a readout netlist that the extraction does not split finger by finger, and a sampler with fewer devices.
