@@ -10,7 +10,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL        := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl channel test signoff headroom clean layout layout-png crossings
+.PHONY: all netlists rtl channel test signoff headroom clean layout layout-png crossings datasheet-plots
 
 all: netlists rtl layout
 
@@ -22,12 +22,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# logic for d_cosim
-rtl: $(BUILD)/rtl/trovco_cosim.vvp
+# logic for d_cosim: Icarus for the logic's own benches, Verilator for the channel decks
+rtl: $(BUILD)/rtl/trovco_cosim.vvp $(BUILD)/rtl/trovco_cosim.so
 
 $(BUILD)/rtl/trovco_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(filter-out rtl/%_tb.sv,$(RTL))
+
+# ngspice's vlnggen names the library after the first .v file it is given
+$(BUILD)/rtl/trovco_cosim.so: $(RTL)
+	@mkdir -p $(@D)
+	rm -rf $(@D)/trovco_cosim_obj_dir $(@D)/trovco_cosim.v
+	cp rtl/trovco_cosim.sv $(@D)/trovco_cosim.v
+	cd $(@D) && ngspice vlnggen -- -sv --top-module trovco_cosim trovco_cosim.v \
+	    $(addprefix $(CURDIR)/,$(filter-out rtl/trovco_cosim.sv rtl/%_tb.sv,$(RTL))) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 # ring layout in Magic, and its picture
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -39,6 +49,10 @@ $(BUILD)/layout/ring.mag: layout/ring.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
 
 layout-png: doc/ring_layout.png
+
+# datasheet curves: gain against supply, the model's spectrum and the transfer curve
+datasheet-plots: all
+	tclsh scripts/plots.tcl $(BUILD)/plots
 
 doc/ring_layout.png: layout/ring_png.py $(BUILD)/layout/ring.mag
 	$(or $(PYTHON_EXE),python3) layout/ring_png.py $(BUILD)/layout/ring.gds $@
@@ -74,3 +88,10 @@ crossings: all
 			-j $(JOBS) --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || exit 1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done
+
+# stock OpenROAD flow of the logic on sky130hd, slow and fast corners
+.PHONY: flow
+
+flow:
+	tclsh flow/run.tcl $(BUILD)/flow
+	tclsh scripts/flowreport.tcl $(BUILD)/flow/logs/sky130hd/trovco/base

@@ -35,8 +35,15 @@ vtest test 0 0
 vtsel tsel 0 0
 
 xdut vdd 0 inp inn clks test tsel dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn channel
-xlogic vdd 0 clks rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 valid trovco_logic_a
+xlogic vdd 0 clks rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn test_en tsel_in sclk
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 valid logic_test logic_tsel so trovco_logic_a
+* test inputs low, test outputs on a small load and not wired to the channel
+vtesten test_en 0 0
+vtselin tsel_in 0 0
+vsclk sclk 0 0
+clogictest logic_test 0 1f
+clogictsel logic_tsel 0 1f
+cso so 0 1f
 
 * logic inputs, a gate and some wire each
 cdp0 dp0 0 5f
@@ -58,7 +65,7 @@ cckn ckn 0 5f
 
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 
-.save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) i(vdd)
+.save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) i(vdd) v(ckp) v(ckn)
 
 * Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
 * small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
@@ -74,9 +81,9 @@ rusage tranpoints trantime
 meas tran isupply avg i(vdd) from=1.5648u to=13.772u
 let idd_ua = -isupply * 1e6
 print idd_ua
-linearize v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
+linearize v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(ckp) v(ckn)
 set wr_singlescale
 set wr_vecnames
-wrdata levels.txt v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
+wrdata levels.txt v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(ckp) v(ckn)
 .endc
 .end

@@ -1,7 +1,7 @@
-# levels post: counts by sample clock, level errors and run cost
+# levels post: counts by sample clock, level errors, supply current and run cost
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {counts levels runstats} {
+foreach script {counts levels runstats edges logicpower} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -12,6 +12,10 @@ set level_count 5
 set settling 1
 set measured 4
 
+# Window of the deck's supply current measure
+set current_from 1.5648e-6
+set current_to 13.772e-6
+
 if {[catch {
     set folder $env(SIGNOFF_DIR)
     set table [wrdata::read [file join $folder levels.txt]]
@@ -20,6 +24,27 @@ if {[catch {
     set result [levels::analyse $counts $level_count $settling $measured]
     set clocks [expr {[lindex [dict get $table columns] 0 end] * 2.048e6}]
     set cost [runstats::figures [file join $folder run.log] $clocks]
+
+    # Analog current from the deck, logic current at the rings' mean rates
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    set printed [regexp -all -line -inline {^idd_ua\s*=\s*(\S+)\s*$} $log]
+    if {[llength $printed] != 2 || ![string is double -strict [lindex $printed 1]]} {
+        error "run.log: expected one idd_ua line from the deck, found [expr {[llength $printed] / 2}]"
+    }
+    set idd_analog [lindex $printed 1]
+    set rates {}
+    foreach ring {CKP CKN} {
+        set found [edges::count $table $ring -from $current_from -to $current_to]
+        if {[dict get $found edges] < 10} {
+            error "$ring has [dict get $found edges] rising edges in the current window"
+        }
+        lappend rates [dict get $found frequency]
+    }
+    set logic [logicpower::current $root [file join $folder logic_power] \
+        $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP) {*}$rates]
+    set idd_logic [dict get $logic idd_logic_ua]
 } message]} {
     puts stderr "levels: $message"
     exit 1
@@ -30,6 +55,11 @@ puts "level means: [dict get $result means]"
 foreach name {errors min_step_counts max_residual_counts} {
     puts "$name = [dict get $result $name]"
 }
+puts [format "ring_p_mhz = %.4f" [expr {[lindex $rates 0] * 1e-6}]]
+puts [format "ring_n_mhz = %.4f" [expr {[lindex $rates 1] * 1e-6}]]
+puts [format "idd_analog_ua = %.4g" $idd_analog]
+puts [format "idd_logic_ua = %.4g" $idd_logic]
+puts [format "idd_ua = %.4g" [expr {$idd_analog + $idd_logic}]]
 foreach {name value} $cost {
     puts [format "%s = %.4g" $name $value]
 }

@@ -27,8 +27,15 @@ vtest test 0 0
 vtsel tsel 0 0
 
 xdut vdd 0 inp inn clks test tsel dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn channel
-xlogic vdd 0 clks rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 valid trovco_logic_a
+xlogic vdd 0 clks rst_n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 ckp ckn test_en tsel_in sclk
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 valid logic_test logic_tsel so trovco_logic_a
+* test inputs low, test outputs on a small load and not wired to the channel
+vtesten test_en 0 0
+vtselin tsel_in 0 0
+vsclk sclk 0 0
+clogictest logic_test 0 1f
+clogictsel logic_tsel 0 1f
+cso so 0 1f
 
 * logic inputs, a gate and some wire each
 cdp0 dp0 0 5f

@@ -23,8 +23,10 @@ cckn ckn 0 5f
 
 * The zero-input runs need the channel decks' 0.2 ns steps. Gear at reltol=2e-3 with 1 ns
 * steps locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
+* After 0.3 us the rings have settled: 16 periods from there read the same zero-input
+* difference as 20 periods from 0.4 us within 0.1 kHz (two samples at tt).
 .options klu
-.tran 0.2n 1.1u
+.tran 0.2n 0.8u
 
 .control
 set num_threads=1
@@ -34,45 +36,45 @@ alter vdd dc=1.62
 run
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_low trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
-meas tran tn_low trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
-let fdiff_mhz = 20 / tp_low / 1e6 - 20 / tn_low / 1e6
+meas tran tp_low trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
+meas tran tn_low trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
+let fdiff_mhz = 16 / tp_low / 1e6 - 16 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
-tran 0.2n 1.1u
+tran 0.2n 0.8u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_high trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
-meas tran tn_high trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
-let fdiff_mhz = 20 / tp_high / 1e6 - 20 / tn_high / 1e6
+meas tran tp_high trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
+meas tran tn_high trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
+let fdiff_mhz = 16 / tp_high / 1e6 - 16 / tn_high / 1e6
 
 * +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves.
-* The slow ring runs near 26 MHz at ss_cold: 0.4 us to settle and 0.78 us for 20 periods, so 1.4 us
+* The slow ring runs near 26 MHz at ss_cold: 0.3 us to settle and 0.62 us for 16 periods, so 1.05 us
 option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 1n 1.4u
+tran 1n 1.05u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_pos trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
-meas tran tn_pos trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
-let fdiff_mhz = 20 / tp_pos / 1e6 - 20 / tn_pos / 1e6
-let fp_mhz = 20 / tp_pos / 1e6
-let fn_mhz = 20 / tn_pos / 1e6
+meas tran tp_pos trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
+meas tran tn_pos trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
+let fdiff_mhz = 16 / tp_pos / 1e6 - 16 / tn_pos / 1e6
+let fp_mhz = 16 / tp_pos / 1e6
+let fn_mhz = 16 / tn_pos / 1e6
 
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 1n 1.4u
+tran 1n 1.05u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_neg trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=21
-meas tran tn_neg trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=21
-let fdiff_mhz = 20 / tp_neg / 1e6 - 20 / tn_neg / 1e6
-let fp_mhz = 20 / tp_neg / 1e6
-let fn_mhz = 20 / tn_neg / 1e6
+meas tran tp_neg trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
+meas tran tn_neg trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
+let fdiff_mhz = 16 / tp_neg / 1e6 - 16 / tn_neg / 1e6
+let fp_mhz = 16 / tp_neg / 1e6
+let fn_mhz = 16 / tn_neg / 1e6
 
 * differential frequencies, MHz, from the four transients in order
 let fdiff_low_mhz = tran1.fdiff_mhz

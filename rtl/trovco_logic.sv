@@ -5,7 +5,7 @@
 // + (p[n] - p[n-1]), and OUT = yP - yN is a first-order noise-shaped count.
 // OUT and VALID change on the CLKS rising edge, half a period after the samples are
 // registered, and VALID is asserted once two samples have been taken with both rings
-// counting.
+// counting. TEST_EN starts the test mode of trovco_test, which leaves OUT and VALID alone.
 module trovco_logic (
     input  logic               CLKS,
     input  logic               RST_N,
@@ -23,11 +23,12 @@ module trovco_logic (
     output logic               SO
 );
 
-    // Test mode is not built yet, so TEST_EN, TSEL_IN and SCLK are unused and the
-    // transmission gates stay in normal mode.
-    assign TEST = 1'b0;
-    assign TSEL = 1'b0;
-    assign SO   = 1'b0;
+    // Test mode
+    trovco_test test_mode (
+        .clks(CLKS), .rst_n(RST_N), .ckp(CKP), .ckn(CKN),
+        .test_en(TEST_EN), .tsel_in(TSEL_IN), .sclk(SCLK),
+        .test(TEST), .tsel(TSEL), .so(SO)
+    );
 
     // Ring sides
     logic [7:0] cycles_p, cycles_n;

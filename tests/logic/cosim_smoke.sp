@@ -36,8 +36,15 @@ vdn4 DN4 0 pwl(0 0 2058.62n 0 2058.82n {vdd} 5476.59n {vdd} 5476.79n 0)
 vdn5 DN5 0 pwl(0 {vdd} 1570.34n {vdd} 1570.54n 0 4988.31n 0 4988.51n {vdd})
 vdn6 DN6 0 pwl(0 0 1082.06n 0 1082.26n {vdd} 4500.03n {vdd} 4500.23n 0)
 
-xlogic VDD VSS CLKS RST_N DP0 DP1 DP2 DP3 DP4 DP5 DP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 CKP CKN
-+ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 VALID trovco_logic_a
+xlogic VDD VSS CLKS RST_N DP0 DP1 DP2 DP3 DP4 DP5 DP6 DN0 DN1 DN2 DN3 DN4 DN5 DN6 CKP CKN TEST_EN TSEL_IN SCLK
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 VALID TEST TSEL SO trovco_logic_a
+* test mode off
+vtesten TEST_EN 0 0
+vtselin TSEL_IN 0 0
+vsclk SCLK 0 0
+ctest TEST 0 1f
+ctsel TSEL 0 1f
+cso SO 0 1f
 
 .options klu
 

@@ -48,13 +48,11 @@ proc logic_benches::run {bench} {
     return [dict create cases $cases unknown $unknown]
 }
 
-# Cosimulation in ngspice. The deck and spice/logic.spice are copied into the
-# work folder with $ROOT replaced by the project root. Returns the counts that
-# it read, each of which must be 58.
-proc logic_benches::cosim_smoke {} {
+# Copies a cosimulation deck and spice/logic.spice into the work folder with $ROOT
+# replaced by the project root, runs it and returns the path of its data file
+proc logic_benches::cosim_run {deck} {
     variable root
     variable build
-    uplevel #0 [list source [file join $root scripts counts.tcl]]
     file mkdir $build
 
     if {[catch {exec make -C $root rtl 2>@1} message]} {
@@ -67,22 +65,41 @@ proc logic_benches::cosim_smoke {} {
     puts -nonewline $channel [string map [list {$ROOT} $root] $text]
     close $channel
 
-    set channel [open [file join $root tests logic cosim_smoke.sp] r]
+    set channel [open [file join $root tests logic $deck.sp] r]
     set text [read $channel]
     close $channel
-    set channel [open [file join $build cosim_smoke.sp] w]
+    set channel [open [file join $build $deck.sp] w]
     puts -nonewline $channel [string map {../../spice/logic.spice logic.spice} $text]
     close $channel
 
-    file delete [file join $build cosim_smoke.data]
+    file delete [file join $build $deck.data]
     set here [pwd]
     cd $build
-    set code [catch {exec ngspice -b cosim_smoke.sp > cosim_smoke.log 2>@1} message]
+    set code [catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]
     cd $here
     if {$code} {
-        error "ngspice failed, see [file join $build cosim_smoke.log]: $message"
+        error "ngspice failed, see [file join $build $deck.log]: $message"
     }
-    return [counts::from_wrdata [file join $build cosim_smoke.data] 1.8]
+    return [file join $build $deck.data]
+}
+
+# Normal mode in ngspice. Returns the counts that it read, each of which must be 58.
+proc logic_benches::cosim_smoke {} {
+    variable root
+    uplevel #0 [list source [file join $root scripts counts.tcl]]
+    return [counts::from_wrdata [cosim_run cosim_smoke] 1.8]
+}
+
+# Test mode in ngspice. Returns the analysis of scripts/testmode.tcl, whose scanned
+# counts must equal the ring clocks' edges in the window.
+proc logic_benches::cosim_test {} {
+    variable root
+    uplevel #0 [list source [file join $root scripts testmode.tcl]]
+    return [testmode::analyse [wrdata::read [cosim_run cosim_test]] 1.8]
+}
+
+proc logic_benches::cosim_test_passed {result} {
+    expr {[dict get $result count_error] == 0 && [dict get $result scanned_p] > 0 && [dict get $result scanned_n] > 0}
 }
 
 proc logic_benches::cosim_passed {counts} {
@@ -125,6 +142,18 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts "cosim_smoke: passed (counts $counts)"
     } else {
         puts "cosim_smoke: FAILED (counts $counts, expected 58 nine times)"
+        incr failures
+    }
+    if {[catch {logic_benches::cosim_test} result]} {
+        puts stderr "logic: test-mode cosimulation: $result"
+        exit 1
+    }
+    set scanned "scanned [dict get $result scanned_p] [dict get $result scanned_n],\
+        ring clocks rose [dict get $result edges_p] [dict get $result edges_n]"
+    if {[logic_benches::cosim_test_passed $result]} {
+        puts "cosim_test: passed ($scanned)"
+    } else {
+        puts "cosim_test: FAILED ($scanned)"
         incr failures
     }
     puts "failures = $failures"

@@ -10,6 +10,9 @@ module trovco_logic_tb;
     logic [6:0] d_p, d_n;
     logic       ck_p, ck_n;
     bit         swap = 1'b0;
+    logic       test_en = 1'b0;
+    logic       tsel_in = 1'b0;
+    logic       sclk = 1'b0;
 
     logic signed [11:0] out;
     logic valid, test, tsel, so;
@@ -21,7 +24,7 @@ module trovco_logic_tb;
         .CLKS(clks), .RST_N(rst_n),
         .DP(swap ? d_n : d_p), .DN(swap ? d_p : d_n),
         .CKP(swap ? ck_n : ck_p), .CKN(swap ? ck_p : ck_n),
-        .TEST_EN(1'b0), .TSEL_IN(1'b0), .SCLK(1'b0),
+        .TEST_EN(test_en), .TSEL_IN(tsel_in), .SCLK(sclk),
         .OUT(out), .VALID(valid), .TEST(test), .TSEL(tsel), .SO(so)
     );
 
@@ -101,6 +104,7 @@ module trovco_logic_tb;
             seen_n[m] = dut.count_n;
 
             @(negedge clks);
+            if (test !== 1'b0 || tsel !== 1'b0 || so !== 1'b0) fail("test outputs not low in normal mode");
             if (valid !== 1'b1) begin
                 if (valid !== 1'b0) fail("VALID unknown");
                 if (m >= first + 2) fail("VALID low two samples after release");
@@ -154,6 +158,135 @@ module trovco_logic_tb;
         end
     endtask
 
+    // Ring clock edges of the models, for the test-mode counts
+    real rises_p[$], rises_n[$];
+
+    always @(posedge ck_p) rises_p.push_back($realtime);
+    always @(posedge ck_n) rises_n.push_back($realtime);
+
+    function automatic int rises_between(bit side_n, real from_ns, real to_ns);
+        int count = 0;
+        if (side_n) begin
+            foreach (rises_n[i]) if (rises_n[i] > from_ns && rises_n[i] < to_ns) count++;
+        end else begin
+            foreach (rises_p[i]) if (rises_p[i] > from_ns && rises_p[i] < to_ns) count++;
+        end
+        return count;
+    endfunction
+
+    // Scan clock, asynchronous to CLKS and to both rings
+    real sclk_period_ns = 24.0;
+    bit  sclk_running = 1'b0;
+
+    always begin
+        wait (sclk_running);
+        #(sclk_period_ns / 2.0) sclk = sclk_running ? ~sclk : 1'b0;
+    end
+
+    // Waits for TEST, then returns the window's CLKS edges
+    task automatic wait_window(output real from_ns, output real to_ns);
+        real asked;
+        int  edges;
+        asked = $realtime;
+        edges = 0;
+        while (test !== 1'b1 && edges < 4) begin
+            @(posedge clks or posedge test);
+            if (clks) edges++;
+        end
+        if (test !== 1'b1) fail("TEST not asserted three CLKS edges after TEST_EN");
+        if (tsel !== tsel_in) fail("TSEL does not follow TSEL_IN");
+        repeat (4) @(posedge clks);
+        from_ns = $realtime;
+        repeat (64) @(posedge clks);
+        to_ns = $realtime;
+    endtask
+
+    // One test-mode run
+    // TEST_EN and TSEL_IN rise between sample clocks. With restart, TEST_EN drops 20
+    // sample clocks into the window and returns, and only the second window counts.
+    // The scanned counts must equal the model rings' rising edges in the window.
+    task automatic run_test(real f_p, real f_n, real start_p, real start_n, real lag,
+                            real sclk_ns, bit sclk_free, bit restart);
+        real from_ns, to_ns, ready_ns;
+        int  expect_p, expect_n, got_p, got_n, periods;
+        logic [31:0] word;
+
+        rst_n = 1'b0;
+        test_en = 1'b0;
+        tsel_in = 1'b0;
+        sclk_running = 1'b0;
+        sclk_period_ns = sclk_ns;
+        ring_p.start(f_p, start_p, lag, 0.0);
+        ring_n.start(f_n, start_n, lag, 0.0);
+        @(negedge clks);
+        #(SAMPLE_NS / 5.0);
+        rst_n = 1'b1;
+        if (sclk_free) sclk_running = 1'b1;
+
+        @(posedge clks);
+        #(SAMPLE_NS * 0.37);
+        test_en = 1'b1;
+        tsel_in = 1'b1;
+        if (restart) begin
+            wait_window(from_ns, to_ns);
+            @(posedge clks);
+            test_en = 1'b0;
+            repeat (3) @(posedge clks);
+            if (test !== 1'b0) fail("TEST still asserted three CLKS edges after TEST_EN fell");
+            #(SAMPLE_NS * 0.61);
+            test_en = 1'b1;
+        end
+        fork
+            wait_window(from_ns, to_ns);
+            begin
+                @(posedge test);
+                repeat (30) @(posedge clks);
+                tsel_in = 1'b0;
+                repeat (3) @(posedge clks);
+                if (tsel !== 1'b0) fail("TSEL does not follow TSEL_IN");
+                tsel_in = 1'b1;
+            end
+        join
+        ready_ns = to_ns + 2.0 * SAMPLE_NS;
+        expect_p = rises_between(1'b0, from_ns, to_ns);
+        expect_n = rises_between(1'b1, from_ns, to_ns);
+
+        // Scan-out
+        if (!sclk_free) begin
+            #(SAMPLE_NS * 3.0);
+            sclk_running = 1'b1;
+        end
+        periods = 0;
+        forever begin
+            @(negedge sclk);
+            periods++;
+            if (so === 1'b1) break;
+            if (so !== 1'b0) fail("SO unknown before the start bit");
+            if (periods > 4 && $realtime > ready_ns + 8.0 * sclk_ns + SAMPLE_NS * 4.0) break;
+        end
+        if (so !== 1'b1) fail("no start bit on SO");
+        if ($realtime < ready_ns) fail("start bit before the counts were ready");
+        for (int i = 31; i >= 0; i--) begin
+            @(negedge sclk);
+            word[i] = so;
+        end
+        @(negedge sclk);
+        if (so !== 1'b0) fail("SO not low after the scan");
+        sclk_running = 1'b0;
+        got_p = word[31:16];
+        got_n = word[15:0];
+        if ($isunknown(word)) fail("scan word unknown");
+        if (got_p != expect_p || got_n != expect_n)
+            fail($sformatf("scanned %0d %0d, ring clocks rose %0d %0d", got_p, got_n, expect_p, expect_n));
+        $display("  scanned %0d %0d, ring clocks rose %0d %0d", got_p, got_n, expect_p, expect_n);
+
+        test_en = 1'b0;
+        tsel_in = 1'b0;
+        repeat (3) @(posedge clks);
+        #1.0;
+        if (test !== 1'b0 || tsel !== 1'b0) fail("TEST or TSEL still asserted after TEST_EN fell");
+    endtask
+
     int missed;
 
     task automatic report(string name, bit expect_failures);
@@ -186,6 +319,14 @@ module trovco_logic_tb;
         sweep_states(0.0, 0.85);
         report("states_saff_aperture_0p85ns", 1'b0);
 
+        // Test mode, counts over 64 sample clocks and the scan
+        run_test(250.0, 200.0, 0.13, 0.71, 0.3, 24.0, 1'b1, 1'b0);
+        report("test_fast_250mhz", 1'b0);
+        run_test(30.0, 27.5, 0.42, 0.05, 0.3, 77.0, 1'b0, 1'b1);
+        report("test_slow_restart", 1'b0);
+        run_test(249.3, 12.1, 0.88, 0.35, 1.1, 5.0, 1'b1, 1'b0);
+        report("test_sclk_200mhz", 1'b0);
+
         // Faults that the checks must catch
         sweep_states(1.2, 0.0);
         report("caught_counts_late_1p2ns", 1'b1);
@@ -196,6 +337,8 @@ module trovco_logic_tb;
         swap = 1'b1;
         run_config(250.0, 200.0, 0.13, 0.71, 0.3, 0.3, 0.0, 200, 1'b1);
         report("caught_sides_swapped", 1'b1);
+        run_test(250.0, 200.0, 0.13, 0.71, 0.3, 24.0, 1'b1, 1'b0);
+        report("caught_test_sides_swapped", 1'b1);
         swap = 1'b0;
 
         $display("cases missed %0d", missed);

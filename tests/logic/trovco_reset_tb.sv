@@ -9,6 +9,9 @@ module trovco_reset_tb;
     logic       rst_n;
     logic [6:0] d_p, d_n;
     logic       ck_p, ck_n;
+    logic       test_en = 1'bx;
+    logic       tsel_in = 1'bx;
+    logic       sclk = 1'bx;
 
     logic signed [11:0] out;
     logic valid, test, tsel, so;
@@ -18,7 +21,7 @@ module trovco_reset_tb;
 
     trovco_logic dut (
         .CLKS(clks), .RST_N(rst_n), .DP(d_p), .DN(d_n), .CKP(ck_p), .CKN(ck_n),
-        .TEST_EN(1'bx), .TSEL_IN(1'bx), .SCLK(1'bx),
+        .TEST_EN(test_en), .TSEL_IN(tsel_in), .SCLK(sclk),
         .OUT(out), .VALID(valid), .TEST(test), .TSEL(tsel), .SO(so)
     );
 
@@ -47,6 +50,14 @@ module trovco_reset_tb;
                 if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
     end
 
+    // Scan clock, free-running once started
+    bit sclk_running = 1'b0;
+
+    always begin
+        wait (sclk_running);
+        #15.0 sclk = ~sclk;
+    end
+
     int failures = 0;
 
     task automatic fail(string what);
@@ -73,6 +84,7 @@ module trovco_reset_tb;
     task automatic expect_cleared();
         #0.01;
         if (out !== 12'sd0 || valid !== 1'b0) fail("OUT or VALID not cleared by RST_N");
+        if (test !== 1'b0 || tsel !== 1'b0 || so !== 1'b0) fail("TEST, TSEL or SO not cleared by RST_N");
     endtask
 
     initial begin
@@ -93,6 +105,9 @@ module trovco_reset_tb;
         ring_n.start(200.0, 0.77, 0.3, 0.0);
         @(posedge clks);
         #(SAMPLE_NS * 0.6);
+        test_en = 1'b0;
+        tsel_in = 1'b0;
+        sclk = 1'b0;
         rst_n = 1'b1;
         expect_running(8, expected);
 
@@ -116,6 +131,30 @@ module trovco_reset_tb;
         ring_n.start(200.0, 0.18, 0.3, 0.0);
         @(posedge clks);
         expect_running(8, expected);
+
+        // Reset in the middle of a scan, then in the middle of a window
+        test_en = 1'b1;
+        tsel_in = 1'b1;
+        sclk_running = 1'b1;
+        wait (so === 1'b1);
+        repeat (10) @(posedge sclk);
+        #7.0;
+        rst_n = 1'b0;
+        expect_cleared();
+        #(SAMPLE_NS * 1.3);
+        rst_n = 1'b1;
+        repeat (30) @(posedge clks);
+        if (test !== 1'b1) fail("TEST not asserted after the release");
+        #(SAMPLE_NS * 0.45);
+        rst_n = 1'b0;
+        expect_cleared();
+        #(SAMPLE_NS * 0.8);
+        test_en = 1'b0;
+        tsel_in = 1'b0;
+        sclk_running = 1'b0;
+        rst_n = 1'b1;
+        repeat (4) @(posedge clks);
+        if (test !== 1'b0 || tsel !== 1'b0 || so !== 1'b0) fail("test outputs not low after the test mode");
 
         // Reset once more at a sample clock edge
         @(posedge clks);

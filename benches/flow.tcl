@@ -1,0 +1,17 @@
+# flow bench: the stock ORFS run of the logic inside this bench run, then its violations and slack
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts flowreport.tcl]
+
+if {[catch {
+    set folder [file join $env(SIGNOFF_DIR) orfs]
+    exec [info nameofexecutable] [file join $root flow run.tcl] $folder >@ stdout 2>@ stderr
+    set result [flowreport::figures [file join $folder logs sky130hd trovco base]]
+} message]} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+dict for {name value} $result {
+    puts "$name = $value"
+}

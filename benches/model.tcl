@@ -1,0 +1,67 @@
+# model: block curves of this corner, the real-number model with its logic, and the SNDR of a -6 dBFS tone
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model curves.tcl]
+
+set fs 2.048e6
+set band {20 20e3}
+set tone_hz 1000
+set amplitude [expr {0.5 * $curves::full_scale}]
+set samples 131072
+
+# The noise bench's coarse pulse grid
+set pulses {-stride 16 -spread 1}
+
+if {[llength $argv] != 0} {
+    puts stderr "model: usage: tclsh benches/model.tcl, run through signoff"
+    exit 1
+}
+
+if {[catch {
+    set folder $env(SIGNOFF_DIR)
+    ringnoise::spiceinit $folder
+
+    # Ring points over the tone's currents, with a fifth to spare for the noise
+    set gm [curves::transconductor $folder]
+    set rest [dict get $gm rest]
+    lassign [curves::span $gm [expr {1.2 * $amplitude}]] low high
+    set ring [curves::ring $folder $low $high]
+    lassign [curves::at $ring $rest] f_rest slope
+    set gain [expr {$slope * [dict get $gm gm_diff]}]
+
+    # Ring phase noise at the rest current, both rings uncorrelated and referred to the input
+    set estimate [ringnoise::estimate $folder cascode $rest [expr {1.0 / $f_rest}] {*}$pulses]
+    set ring_noise [expr {1e6 * [spectrum::referred_rms [dict get $estimate frequencies] \
+        [dict get $estimate frequency_noise] $gain 2 {*}$band]}]
+
+    # Both shares as one white density over the band
+    set irn [dict get $gm irn_uvrms]
+    set total_noise [expr {sqrt($irn * $irn + $ring_noise * $ring_noise)}]
+    set density [expr {pow($total_noise * 1e-6, 2) / ([lindex $band 1] - [lindex $band 0])}]
+
+    set parameters [file join $folder model_params.txt]
+    curves::write_parameters $parameters $gm $ring $density
+    set image [curves::compile $folder]
+    lassign [curves::simulate $image $folder tone $parameters $samples \
+        +amplitude=$amplitude +tone=$tone_hz] log counts
+    set result [sndr::analyse $counts $fs $tone_hz {*}$band]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
+puts [format "snr_db = %.3f" [dict get $result snr_db]]
+puts [format "thd_db = %.3f" [dict get $result thd_db]]
+puts [format "gain_counts_per_mv = %.5f" [expr {[dict get $result amplitude] / ($amplitude * 1e3)}]]
+puts [format "offset_counts = %.4f" [dict get $result mean]]
+puts [format "rest_p_mhz = %.4f" [ringnoise::figure $log rest_p_mhz]]
+puts [format "rest_n_mhz = %.4f" [ringnoise::figure $log rest_n_mhz]]
+puts [format "rest_current_ua = %.3f" [expr {$rest * 1e6}]]
+puts [format "ring_low_ua = %.3f" [expr {$low * 1e6}]]
+puts [format "ring_high_ua = %.3f" [expr {$high * 1e6}]]
+puts [format "ring_slope_khz_per_ua = %.4f" [expr {$slope * 1e-9}]]
+puts [format "fit_residual_khz = %.4f" [ringnoise::figure $log fit_residual_khz]]
+puts [format "irn_uvrms = %.4f" $irn]
+puts [format "ring_uvrms = %.4f" $ring_noise]
+puts [format "noise_uvrms = %.4f" $total_noise]

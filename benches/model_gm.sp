@@ -1,0 +1,69 @@
+* model: transconductor into both ring mirrors, DC transfer and input-referred noise
+
+.include @HEADER@
+.include @NETLIST@
+
+* KLU has no .noise, so the default solver is put back here
+.options sparse
+
+vdd vdd 0 {vdd}
+
+* differential drive at 0.3 V common mode
+vcm cm 0 0.3
+vin in 0 dc 0 ac 1
+ep srcp cm in 0 0.5
+en srcn cm in 0 -0.5
+
+* 1 kOhm source on each pin; noisy=0 keeps the source's own noise out of the figure
+rsp srcp inp 1k noisy=0
+rsn srcn inn 1k noisy=0
+
+* series switches closed
+xtgp inp gp vdd 0 vdd 0 tgate
+xtgn inn gn vdd 0 vdd 0 tgate
+
+* shunt switches open, test levels off
+xshp_high gp vdd 0 vdd vdd 0 tgate
+xshp_low gp vdd 0 vdd vdd 0 tgate
+xshn_high gn vdd 0 vdd vdd 0 tgate
+xshn_low gn vdd 0 vdd vdd 0 tgate
+
+xbias vdd 0 vbp bias
+xgm vdd 0 vbp gp gn drp drn gm
+
+* ring P takes the INN drain; the 0 V sources read each diode's current
+vdiodep drn diodep 0
+vdioden drp dioden 0
+xmirp diodep railp 0 ring_mirror
+xmirn dioden railn 0 ring_mirror
+
+* bottom rails held where the rings run them (Vring 0.8 V)
+vrailp railp 0 {vdd-0.8}
+vrailn railn 0 {vdd-0.8}
+
+* wire loads as in the channel
+cgp gp 0 8f
+cgn gn 0 8f
+cdrp drp 0 12f
+cdrn drn 0 12f
+cvbp vbp 0 15f
+
+* differential sink current, 1 V per A
+hp outp 0 vrailp 1
+hn outn 0 vrailn 1
+
+.control
+noise v(outp,outn) vin dec 20 20 20k
+setplot noise2
+let irn = inoise_total*1e6
+echo "irn_uvrms = $&irn"
+
+* diode currents over and beyond full scale (plus and minus 200 mV)
+dc vin -@SPAN@ @SPAN@ @STEP@
+let ip = i(vdiodep)
+let in = i(vdioden)
+set wr_singlescale
+set wr_vecnames
+wrdata @TABLE@ ip in
+.endc
+.end

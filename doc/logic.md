@@ -2,7 +2,9 @@
 
 The logic turns the two rings' SAFF words and ring clocks into one signed count per sample clock. For each ring we keep a cycle count and read the phase state from the SAFF word, so the ring's total phase is known in fourteenths of a cycle at every CLKS rising edge. We difference that once per sample, y = 14 (c[n] - c[n-1] mod 256) + (p[n] - p[n-1]), and subtract the sides, OUT = yP - yN. The result is the first-order noise-shaped count of the channel. As an example, with ring P at 102 MHz and ring N at 98 MHz, yP is about 697, yN about 670 and OUT about 27.
 
-The RTL is `rtl/trovco_logic.sv` (top), `rtl/trovco_ring_count.sv` (one instance a ring) and `rtl/trovco_cosim.sv` (the wrapper for ngspice). `make rtl` compiles every `rtl/*.sv` except test benches into `build/rtl/trovco_cosim.vvp`.
+A test mode forces the inputs to two fixed levels and counts each ring's free-running edges over 64 sample clocks, so that the rings can be checked on the tester without the phase readout.
+
+The RTL is `rtl/trovco_logic.sv` (top), `rtl/trovco_ring_count.sv` (one instance a ring), `rtl/trovco_test.sv` (test mode and scan), `rtl/trovco_test_count.sv` (one test counter a ring) and `rtl/trovco_cosim.sv` (the wrapper for ngspice). `make rtl` compiles every `rtl/*.sv` except test benches into `build/rtl/trovco_cosim.vvp` for Icarus and, through ngspice's `vlnggen`, into `build/rtl/trovco_cosim.so` for Verilator.
 
 ## Ports
 
@@ -12,13 +14,14 @@ The RTL is `rtl/trovco_logic.sv` (top), `rtl/trovco_ring_count.sv` (one instance
 | RST_N | in | 1 | asynchronous reset, active low |
 | DP, DN | in | 7 | SAFF words of rings P and N, valid a few ns after the CLKS rising edge and held until the next |
 | CKP, CKN | in | 1 | level-shifted ring clocks, a continuous copy of D0 |
-| TEST_EN, TSEL_IN, SCLK | in | 1 | test mode controls, unused for now |
+| TEST_EN | in | 1 | test mode request, asynchronous |
+| TSEL_IN | in | 1 | which input gets VTH in test mode (high puts VTH on INP), asynchronous |
+| SCLK | in | 1 | scan clock, asynchronous to CLKS and to the ring clocks |
 | OUT | out | 12 | signed count, saturated to -2048..2047, changes on the CLKS rising edge |
 | VALID | out | 1 | OUT holds a difference of two samples taken with both rings counting |
-| TEST, TSEL | out | 1 | transmission gate controls, held low (normal mode) |
-| SO | out | 1 | scan output, held low |
-
-Test mode is not built yet, so TEST, TSEL and SO are tied low and the three test inputs are ignored.
+| TEST | out | 1 | drives the channel's TEST pin, TEST_EN after two CLKS flops |
+| TSEL | out | 1 | drives the channel's TSEL pin, TSEL_IN after two CLKS flops |
+| SO | out | 1 | scan output, changes on the SCLK rising edge |
 
 ## Phase code
 
@@ -68,17 +71,47 @@ The sides register their samples on the CLKS falling edge, and the top forms y, 
 
 RST_N clears every register asynchronously. VALID rises on the second CLKS rising edge after the first sample with both rings counting. When the rings make two cycles between the release of RST_N and the next CLKS rising edge, VALID rises on the third rising edge after the release. If a ring never starts, VALID stays low and OUT stays 0. Note that a register that sees no falling edge of RST_N (a simulator that starts RST_N low without an event) clears on its first clock edge instead.
 
+## Test mode and scan
+
+When TEST_EN is asserted, two CLKS flops pass it on to TEST, and the transmission gates of the channel disconnect INP and INN and put VTH on one side of the transconductor and VTL on the other (VTH on INP while TSEL is high). TSEL follows TSEL_IN through its own two flops. The normal path keeps running, so OUT and VALID go on showing the forced input, and nothing else changes in normal mode.
+
+A sequencer in the CLKS domain counts sample clocks from the edge that asserted TEST. It leaves four periods for the transconductor and the rings to settle, and then holds a window open for exactly 64 CLKS periods. Two periods after the window closes it marks the counts as ready. The window runs once for each assertion of TEST_EN, so TEST_EN must fall for at least one CLKS period before another measurement.
+
+| CLKS rising edge (1 is the first to sample TEST_EN high) | Event |
+|---|---|
+| 2 | TEST asserted |
+| 6 (the fourth after TEST) | window opens |
+| 70 (64 after it opened) | window closes |
+| 72 | counts ready |
+
+Each ring has a 16-bit counter (`trovco_test_count`) on the rising edge of its own clock. It counts the CKx edges that fall inside the window. At 250 MHz a window holds 7812 or 7813 edges, so the counters never wrap. The counts stay in place after the window until TEST_EN is asserted again, and RST_N clears them.
+
+The scan register holds 33 bits: a start bit, count P and count N, both MSB first. SO is low until the counts are loaded. The third SCLK rising edge after the counts are ready loads the register, and SO goes high with the start bit. Each further rising edge shifts one bit out, so after the 4th edge SO shows P[15], after the 19th P[0], after the 20th N[15] and after the 35th N[0]. Zeros follow. The host reads SO before each rising edge, after at least 36 edges in all, and it can let SCLK run from the start because the start bit marks the first bit. As an example, ring P made 1482 edges in the window of the testmode bench at tt (47.4 MHz with VTH on INP), so the scan read 1, then 0000010111001010, then count N. After TEST falls, the ready flag clears on the next CLKS edge and SO returns low two SCLK edges later.
+
+### Clock-domain crossing
+
+Three clock domains meet in the test mode, each asynchronous to the others.
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| TEST_EN, TSEL_IN | pins | CLKS | two flops each |
+| window gate | CLKS (one flop) | CKP, CKN | two flops, then a third that marks the first edge inside the window |
+| test counts, 2 x 16 bits | CKP, CKN | SCLK | none, loaded only when still |
+| counts ready | CLKS (one flop) | SCLK | two flops |
+
+The gate changes twice a measurement and comes straight from a flop, so the ring domain sees it two or three ring edges late at both ends. A counter therefore counts the edges between the CLKS edges that open and close the window, with one edge of uncertainty at each end when a synchroniser flop goes metastable. The specification's row allows one count. The counts are multi-bit and cross without a synchroniser, which is safe because the counters stopped at least two CLKS periods (11 edges of the slowest ring at 12 MHz) before the ready flag rose, and the flag takes two more SCLK edges to arrive. For STA the three domains are asynchronous clock groups, and the count buses into the scan register need only a maximum delay of about one CLKS period.
+
 ## Cosimulation in ngspice
 
-`spice/logic.spice` holds `trovco_logic_a`, the logic as an XSPICE block for the channel decks. Its ports are `VDD VSS CLKS RST_N DP0..DP6 DN0..DN6 CKP CKN OUT0..OUT11 VALID`. Inputs go through `adc_bridge`s with the threshold at vdd/2 above VSS and 50 ps of delay each way. The logic is a `d_cosim` instance that runs `$ROOT/build/rtl/trovco_cosim.vvp` in Icarus (`simulation="ivlng"`) with 100 ps of output delay. Outputs are `dac_bridge`s from 0 to vdd with 100 ps edges. The deck must define the parameter `vdd`, and signoff does.
+`spice/logic.spice` holds `trovco_logic_a`, the logic as an XSPICE block for the channel decks. Its ports are `VDD VSS CLKS RST_N DP0..DP6 DN0..DN6 CKP CKN TEST_EN TSEL_IN SCLK OUT0..OUT11 VALID TEST TSEL SO`. Inputs go through `adc_bridge`s with the threshold at vdd/2 above VSS and 50 ps of delay each way. The logic is a `d_cosim` instance that runs the Verilator build `$ROOT/build/rtl/trovco_cosim.so` inside ngspice with 1 ns of output delay. Outputs are `dac_bridge`s from 0 to vdd with 100 ps edges. The deck must define the parameter `vdd`, and signoff does. Decks that do not use the test mode tie TEST_EN, TSEL_IN and SCLK low and leave TEST, TSEL and SO on 1 fF, with the channel's TEST and TSEL driven from their own sources.
 
-`trovco_cosim` has one input vector and one output vector, because the first node of a `d_cosim` port list lands on the top bit. The input vector is {CLKS, RST_N, DP0..DP6, DN0..DN6, CKP, CKN} from bit 17 down, and the output vector is {OUT0..OUT11, VALID} from bit 12 down. We checked this order with a three-bit probe before wiring the wrapper.
+`trovco_cosim` has one input vector and one output vector, because the first node of a `d_cosim` port list lands on the top bit. The input vector is {CLKS, RST_N, DP0..DP6, DN0..DN6, CKP, CKN, TEST_EN, TSEL_IN, SCLK} from bit 20 down, and the output vector is {OUT0..OUT11, VALID, TEST, TSEL, SO} from bit 15 down. The first order was checked with a three-bit probe before the wrapper was wired, and `cosim_test.sp` checks the test pins at the end of each vector.
 
 ## Verification
 
-The Icarus benches are in `tests/logic/`. `trovco_logic_tb` drives the logic from two behavioural rings (`ring_model.sv`) whose node voltages are cosines at real-valued times. SAFF words and ring clocks come from those voltages, and every ring clock edge is checked against the cosine word. Every valid y and OUT is checked exactly against the rings' phases at the sampling instants, and within 14 f/fs plus or minus 2. The fast and slow cases run 200 samples each and must visit all 14 states. The state sweeps advance ring P by one state a sample and ring N back by one, with the sampling instant 0.05, 0.5 and 0.95 of a state past a boundary. Cases whose names start with `caught_` plant a fault and pass only if the checks fail. `trovco_reset_tb` watches all 16 output bits from 1 ns, just after RST_N is first asserted, through power-up with unknown inputs, a release, an assertion in mid-period, a release with stopped rings and a restart. `cosim_smoke.sp` runs `trovco_logic_a` in ngspice with square-wave ring clocks and PWL SAFF codes, and every valid count must be 58.
+The Icarus benches are in `tests/logic/`. `trovco_logic_tb` drives the logic from two behavioural rings (`ring_model.sv`) whose node voltages are cosines at real-valued times. SAFF words and ring clocks come from those voltages, and every ring clock edge is checked against the cosine word. Every valid y and OUT is checked exactly against the rings' phases at the sampling instants, and within 14 f/fs plus or minus 2. The fast and slow cases run 200 samples each and must visit all 14 states. The state sweeps advance ring P by one state a sample and ring N back by one, with the sampling instant 0.05, 0.5 and 0.95 of a state past a boundary. The test-mode cases assert TEST_EN and TSEL_IN between sample clocks, find the window from TEST and the CLKS edges, and compare both scanned counts exactly with the rising edges of the model rings' clocks inside it. They also check that TSEL follows TSEL_IN, that SO stays low before the start bit and after the scan, and that TEST falls after TEST_EN. Cases whose names start with `caught_` plant a fault and pass only if the checks fail. `trovco_reset_tb` watches all 16 output bits (OUT, VALID, TEST, TSEL and SO) from 1 ns, just after RST_N is first asserted, through power-up with unknown inputs (the test inputs included), a release, an assertion in mid-period, a release with stopped rings, a restart, and assertions in the middle of a scan and of a test window. `cosim_smoke.sp` runs `trovco_logic_a` in ngspice with square-wave ring clocks and PWL SAFF codes, and every valid count must be 58. `cosim_test.sp` runs it in test mode with square-wave ring clocks at 97.3 and 41.9 MHz, and `scripts/testmode.tcl` must find the scanned counts equal to the clock edges in the window.
 
-`tclsh tests/logic/run.tcl` runs all three and prints `failures` (failed checks plus uncaught faults) and `unknown_outputs`. `tclsh tests/run.tcl` runs them together with the tests of the measurement scripts and ends with `N passed, N failed`.
+`tclsh tests/logic/run.tcl` runs all four and prints `failures` (failed checks plus uncaught faults) and `unknown_outputs`. `tclsh tests/run.tcl` runs the Icarus benches and `cosim_smoke` together with the tests of the measurement scripts and ends with `N passed, N failed`.
 
 | Case | Rings | Counts late | Result |
 |---|---|---|---|
@@ -91,8 +124,23 @@ The Icarus benches are in `tests/logic/`. `trovco_logic_tb` drives the logic fro
 | caught_counts_late_1p2ns | as above | 1.2 ns | caught, 64 failed checks |
 | caught_counts_early_0p9ns | as above | -0.9 ns | caught, 24 failed checks |
 | caught_counts_one_edge_late | as above | 2.0 ns (half a period) | caught, 156 failed checks |
+| test_fast_250mhz | 250 and 200 MHz, SCLK at 41.7 MHz from the start | 0.3 ns | scanned 7812 and 6250, equal to the edges |
+| test_slow_restart | 30 and 27.5 MHz, TEST_EN dropped in the window, SCLK at 13 MHz after it | 0.3 ns | scanned 937 and 859, equal to the edges |
+| test_sclk_200mhz | 249.3 and 12.1 MHz, SCLK at 200 MHz | 1.1 ns | scanned 7791 and 379, equal to the edges |
 | caught_sides_swapped | P and N exchanged | 0.3 ns | caught, 1000 failed checks |
+| caught_test_sides_swapped | P and N exchanged, test mode | 0.3 ns | caught, 1 failed check |
 | reset | 250 and 200 MHz | 0.3 ns | 0 failures, 0 unknown outputs |
 | cosim_smoke | 51.35 and 42.86 MHz in ngspice | 0 | nine counts of 58 |
+| cosim_test | 97.3 and 41.9 MHz in ngspice | 0 | scanned 3041 and 1310, equal to the edges |
 
-These results come from `tclsh tests/logic/run.tcl` with Icarus Verilog 13.0 and ngspice 45, and `tclsh tests/run.tcl` gave 76 passed, 0 failed in the same tree. The logic has not yet run with the transistor rings, nor through the OpenROAD flow.
+These results come from `tclsh tests/logic/run.tcl` with Icarus Verilog 13.0, Verilator 5.046 and ngspice 45 on 2026-12-22. The logic has not yet been through the OpenROAD flow.
+
+### Test mode on the transistor channel
+
+`benches/testmode.sp` runs the whole channel with the logic's TEST and TSEL driving the channel's pins, TSEL_IN high, 64 sample clocks and a 100 MHz scan-out. `benches/testmode.tcl` finds the window from TEST and the CLKS edges, decodes SO and counts the rising edges of CKP and CKN in the window, and `count_error` is the larger difference between a scanned count and its clock's edges. Each count depends on its own ring's edges only, so this deck runs on gear at reltol=2e-3 with 1 ns steps and not on the 0.2 ns steps that the other channel decks need. The figures below come from `signoff sim signoff/trovco.toml testmode --corner CORNER` on 2026-12-22, with the post script run on the deck's output.
+
+| Corner | Scanned P, N | CKP, CKN edges in the window | count_error | CPU minutes |
+|---|---|---|---|---|
+| tt | 1482, 1184 | 1482, 1184 | 0 | 20.3 |
+| ss_cold | 1189, 901 | 1189, 901 | 0 | 20.4 |
+| ff_hot | 1778, 1506 | 1778, 1506 | 0 | 26.3 |

@@ -1,0 +1,68 @@
+# Logic flow and supply current
+
+The channel logic goes through the stock OpenROAD flow scripts (ORFS) on sky130hd. `flow/run.tcl` runs ORFS from `$FLOW_HOME` with `flow/config.mk` and `flow/constraint.sdc` into a fresh work folder, and it reads every `rtl/*.sv` except the test benches and `trovco_cosim.sv` at run time, with `trovco_logic` as the top. The RTL is read with slang (`read_slang`), because Yosys' own reader keeps OUT signed in the netlist and OpenSTA then refuses it (STA-0171). The flow times and repairs two corners in one run, slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`), with 0.05 ns of setup and hold margin, and the SDC sets a 5% derate, early and late. Its clock trees use clkbuf_2 and clkbuf_4 in clusters of up to 40 sinks, which keeps the ring clocks' trees small (see the supply current below).
+
+| Command | What it does |
+|---|---|
+| `make flow` | runs the flow into `build/flow` and prints its figures |
+| `tclsh flow/run.tcl FOLDER` | runs the flow into FOLDER |
+| `tclsh scripts/flowreport.tcl LOGS` | prints the figures of a finished run from its metrics files (`LOGS` is `FOLDER/logs/sky130hd/trovco/base`) |
+| `tclsh scripts/logicpower.tcl WORK PROCESS TEMP RATE_P RATE_N ?NETLIST SPEF?` | prints the logic's supply current at two ring rates in Hz |
+
+The bench `flow` (`benches/flow.tcl`) runs the flow inside its own run folder and prints `route_violations` (the detailed router's DRC errors plus antenna-violating nets), `setup_slack_ns` and `hold_slack_ns` (worst over both corners, after RC extraction), and also `drv_violations`, `cell_count`, `cell_area_um2` and `core_area_um2`.
+
+## Clocks
+
+| Clock | Period | Why |
+|---|---|---|
+| CLKS | 488.28 ns | the 2.048 MHz sample clock |
+| CKP, CKN | 10 ns | 100 MHz is above the highest overload rate that the ring bench finds at any corner or crossing (72.48 MHz at fs_cold) |
+| SCLK | 10 ns | the testmode bench shifts the scan register out at 100 MHz |
+
+All four clocks are asynchronous groups. Between the rings and CLKS the group is declared with `-allow_paths`, so the count captures stay timed against the alignment budget below, and the only paths from CLKS into a ring domain (the test window through its two-flop synchroniser) are false paths. RST_N, TEST_EN and TSEL_IN are false paths because every domain takes them through its own synchroniser. The SAFF words are constrained against CLKS (at most 5 ns after the rising edge), OUT, VALID, TEST and TSEL against CLKS, and SO against SCLK.
+
+We tried 250 MHz for the ring clocks first, the rate that the logic's own benches use. At the slow corner the half-cycle path from `start_sync` to the falling-edge counter then missed by 0.13 ns, which is not a real limit at the rates the rings reach.
+
+## Alignment budget
+
+The count that the alignment picks may lag the ring phase that the SAFFs see by 4/14 of a ring period, or lead it by 3/14 (`doc/logic.md`). At 100 MHz that is 2.86 ns late or 2.14 ns early. The SDC judges it by slack. The ring clocks carry the level shifter's delay as source latency (CK rising 0.76 to 1.73 ns and falling 0.33 to 0.89 ns after the PH0/PH1 crossing, from ff_hot to ss_cold in the sampler bench). A `set_max_delay` of 2.86 ns and a `set_min_delay` of -2.14 ns then run from CKP and CKN to CLKS with clock latency counted at both ends.
+
+For example, the worst late path runs from `rise_count[7]` of side N to `rise_sample[7]` at the slow corner. It arrives 1.73 ns (level shifter) + 0.79 ns (port and ring clock tree) + 0.85 ns (clock to Q) after the ring edge, against 2.86 ns + 1.05 ns (CLKS port and tree) - 0.24 ns (setup), which leaves 0.31 ns. The logic's share of the late budget is the 1.13 ns that the level shifter leaves, close to the 1.14 ns that the logic benches check at 250 MHz, and it uses 0.83 ns of it. The SAFFs' aperture delay (about 65 ps at ss_cold) is not in the SDC.
+
+## Results
+
+The figures come from `signoff sim build/work/flow.toml flow --corner tt`, a copy of `signoff/trovco.toml` with the `flow` bench added, run on 2026-12-22 with the RTL that holds the test mode (two 16-bit test counters and a 33-bit scan register). Slack per corner and for the alignment paths comes from OpenSTA on the final database of the same configuration.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Routing violations (`route_violations`) | 0 | |
+| Worst setup slack (`setup_slack_ns`) | 0.305 ns, alignment late budget | slow |
+| Worst hold slack (`hold_slack_ns`) | 0.206 ns, `start_sync` of side N | fast |
+| Alignment, late budget slack | 0.305 ns slow, 0.917 ns fast | |
+| Alignment, early budget slack | 2.760 ns slow, 2.518 ns fast | |
+| Slew, capacitance and fanout violations | 0 | |
+| Cells, without taps and fill | 1073 | |
+| Cell area, without taps and fill | 12150 um2 | |
+| Core area | 31799 um2 (35% utilisation) | |
+
+One run takes about 2.5 to 3 minutes of wall time and 4 to 5 CPU minutes on two cores.
+
+## Logic supply current
+
+The row `supply_current` holds the whole channel. The levels deck measures the analog current of the transistor run, and the post script (`benches/levels.tcl`) adds the logic's. It counts the rising edges of CKP and CKN over the window of the deck's current measure, which gives each ring's mean rate. `scripts/logicpower.tcl` then synthesises the RTL onto sky130hd with the Liberty of the corner (typical at tt), simulates the netlist in Icarus with the kit's cell models in normal mode (ring clocks at the measured rates, CLKS at 2.048 MHz, SAFF words that follow each ring's phase state, eight sample periods after four of settling), and reads the switching from the VCD into OpenSTA's `report_power`. The current is the total power over the Liberty's supply. The post prints `ring_p_mhz`, `ring_n_mhz`, `idd_analog_ua`, `idd_logic_ua` and `idd_ua`, their sum.
+
+The synthesised netlist has no clock tree and no wires, so it gives a lower bound. The same script reads the flow's routed netlist and SPEF instead (last two arguments), which adds the clock trees and the wire loads.
+
+| Figure | Value | Run |
+|---|---|---|
+| Ring rates over the window | 43.34 and 42.43 MHz | levels, tt |
+| Analog current | 430.9 uA | levels, tt |
+| Logic current, synthesised netlist | 100.8 uA | levels, tt |
+| `idd_ua`, analog and logic | 531.7 uA, over the 500 uA of the specification | levels, tt |
+| Logic current, routed with clkbuf_16 trees | 180.8 uA (clock trees 77 uA of it) | logicpower on the routed netlist, tt Liberty, rates of levels tt |
+| Logic current, routed with clkbuf_2 and clkbuf_4 trees | 144.5 uA (clock trees 41 uA) | the same, present flow settings |
+| Logic current without the test mode, synthesised | 62.2 uA | logicpower on the RTL before the test mode, rates of levels tt |
+
+The levels figures come from `signoff sim` of the levels bench at tt on 2026-12-22, with the deck writing CKP and CKN into `levels.txt`. The other rows were run on the same day by the command lines above.
+
+The supply row is not met. Almost all of the logic's current is the clock pins of the registers on the ring clocks, which toggle at the ring rate whether or not their count moves (about 41 fJ a cycle for a dfrtp_1 at typical). 36 such registers count, and the 38 of the test counters and their synchronisers run in normal mode too, which costs about 39 uA. A clock gate on the test counters (sky130_fd_sc_hd__dlclkp) that closes outside test mode would bring the synthesised figure to about 62 uA. Even then the routed trees would add some 25 to 40 uA, so the channel would stand near 520 uA. The 20 uA that the architecture allowed for the logic is not reachable with two full-rate 8-bit counters per ring, and the counters themselves (for example a short full-rate prescaler with the upper bits clocked by its carry, within the alignment budget) or the analog budget must give way.
