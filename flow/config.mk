@@ -29,7 +29,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
 # Repair
-export SETUP_SLACK_MARGIN = 0.3
+export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
 export TNS_END_PERCENT    = 100
 

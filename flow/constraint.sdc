@@ -1,11 +1,12 @@
 # Timing constraints of trovco_logic
 
 # Clocks
-# The ring clocks are timed at 100 MHz, above the highest overload rate that the ring
-# bench finds at any corner or crossing (72.48 MHz at fs_cold). SCLK is timed at 100 MHz
-# because the testmode bench shifts the scan register out at that rate.
+# The ring clocks are timed at 80 MHz, above the highest overload rate that the ring
+# bench finds at any corner or crossing (72.48 MHz extracted at fs_cold, 77.14 MHz for the
+# schematic ring at tt). SCLK is timed at 100 MHz because the testmode bench shifts the
+# scan register out at that rate.
 set sample_period 488.28125
-set ring_period   10.0
+set ring_period   12.5
 set scan_period   10.0
 
 create_clock -name CLKS -period $sample_period [get_ports CLKS]
@@ -39,12 +40,13 @@ set_false_path -from [get_clocks CLKS] -to [get_clocks {CKP CKN}]
 
 # Alignment budget
 # The count that the alignment picks may lag the ring phase seen by the SAFFs by 4/14 of
-# a ring period and lead it by 3/14 (2.86 ns and 2.14 ns at 100 MHz). Both delays below
+# a ring period and lead it by 3/14 (3.57 ns and 2.68 ns at 80 MHz). Both delays below
 # count clock latency at each end. A capture path's setup slack is thus what is left of
 # the late budget after the level shifter, ring clock insertion, clock-to-output and wire,
 # less the CLKS insertion at the capture flop, and its hold slack is what is left of the
-# early budget. The logic's own share of the late budget is then about 1.13 ns, the figure
-# that the logic benches check at 250 MHz.
+# early budget. At 80 MHz the level shifter leaves the logic 1.84 ns of the late budget.
+# At 100 MHz, 1.13 ns, the path missed by 25 ps once the test counters' clock was gated
+# (doc/flow.md).
 set late_budget  [expr {4.0 / 14.0 * $ring_period}]
 set early_budget [expr {3.0 / 14.0 * $ring_period}]
 set_max_delay $late_budget               -from [get_clocks {CKP CKN}] -to [get_clocks CLKS]

@@ -16,36 +16,34 @@ The bench `flow` (`benches/flow.tcl`) runs the flow inside its own run folder an
 | Clock | Period | Why |
 |---|---|---|
 | CLKS | 488.28 ns | the 2.048 MHz sample clock |
-| CKP, CKN | 10 ns | 100 MHz is above the highest overload rate that the ring bench finds at any corner or crossing (72.48 MHz at fs_cold) |
+| CKP, CKN | 12.5 ns | 80 MHz is above the highest overload rate that the ring bench finds at any corner or crossing (72.48 MHz extracted at fs_cold, 77.14 MHz for the schematic ring at tt) |
 | SCLK | 10 ns | the testmode bench shifts the scan register out at 100 MHz |
 
 All four clocks are asynchronous groups. Between the rings and CLKS the group is declared with `-allow_paths`, so the count captures stay timed against the alignment budget below, and the only paths from CLKS into a ring domain (the test window through its two-flop synchroniser) are false paths. RST_N, TEST_EN and TSEL_IN are false paths because every domain takes them through its own synchroniser. The SAFF words are constrained against CLKS (at most 5 ns after the rising edge), OUT, VALID, TEST and TSEL against CLKS, and SO against SCLK.
 
-We tried 250 MHz for the ring clocks first, the rate that the logic's own benches use. At the slow corner the half-cycle path from `start_sync` to the falling-edge counter then missed by 0.13 ns, which is not a real limit at the rates the rings reach.
+We tried 250 MHz for the ring clocks first, the rate that the logic's own benches use. At the slow corner the half-cycle path from `start_sync` to the falling-edge counter then missed by 0.13 ns, which is not a real limit at the rates the rings reach. 100 MHz passed with 0.305 ns until the test counters' clock was gated (below). With the gate, CTS balanced the gated subtree against the other registers with two delay buffers at the root of each ring clock, which put 0.53 ns on every count capture, and the late budget at 100 MHz missed by 0.45 ns. `flow/post_cts.tcl` takes those delay buffers out again after CTS, since the test counters need no balance with the rest, and the miss fell to 25 ps. A setup margin of 0.3 ns in repair (-0.026 ns) and clkbuf_8 in the tree (-0.041 ns) did not close it, because the path is a bare register-to-register capture, and `-delay_buffer_derate 0` did not stop the balancing. The ring clocks are now timed at 80 MHz, the fastest overload rate rounded up.
 
 ## Alignment budget
 
-The count that the alignment picks may lag the ring phase that the SAFFs see by 4/14 of a ring period, or lead it by 3/14 (`doc/logic.md`). At 100 MHz that is 2.86 ns late or 2.14 ns early. The SDC judges it by slack. The ring clocks carry the level shifter's delay as source latency (CK rising 0.76 to 1.73 ns and falling 0.33 to 0.89 ns after the PH0/PH1 crossing, from ff_hot to ss_cold in the sampler bench). A `set_max_delay` of 2.86 ns and a `set_min_delay` of -2.14 ns then run from CKP and CKN to CLKS with clock latency counted at both ends.
+The count that the alignment picks may lag the ring phase that the SAFFs see by 4/14 of a ring period, or lead it by 3/14 (`doc/logic.md`). At 80 MHz that is 3.57 ns late or 2.68 ns early. The SDC judges it by slack. The ring clocks carry the level shifter's delay as source latency (CK rising 0.76 to 1.73 ns and falling 0.33 to 0.89 ns after the PH0/PH1 crossing, from ff_hot to ss_cold in the sampler bench). A `set_max_delay` of 3.57 ns and a `set_min_delay` of -2.68 ns then run from CKP and CKN to CLKS with clock latency counted at both ends.
 
-For example, the worst late path runs from `rise_count[7]` of side N to `rise_sample[7]` at the slow corner. It arrives 1.73 ns (level shifter) + 0.79 ns (port and ring clock tree) + 0.85 ns (clock to Q) after the ring edge, against 2.86 ns + 1.05 ns (CLKS port and tree) - 0.24 ns (setup), which leaves 0.31 ns. The logic's share of the late budget is the 1.13 ns that the level shifter leaves, close to the 1.14 ns that the logic benches check at 250 MHz, and it uses 0.83 ns of it. The SAFFs' aperture delay (about 65 ps at ss_cold) is not in the SDC.
+For example, the worst late path runs from `rise_count[5]` of side N to `rise_sample[5]` at the slow corner. It arrives 1.73 ns (level shifter) + about 1.0 ns (port and ring clock tree) + 0.85 ns (clock to Q) after the ring edge, against the late budget plus the CLKS port and tree (about 1 ns) less the setup time. The SAFFs' aperture delay (about 65 ps at ss_cold) is not in the SDC.
 
 ## Results
 
-The figures come from `signoff sim build/work/flow.toml flow --corner tt`, a copy of `signoff/trovco.toml` with the `flow` bench added, run on 2026-12-22 with the RTL that holds the test mode (two 16-bit test counters and a 33-bit scan register). Slack per corner and for the alignment paths comes from OpenSTA on the final database of the same configuration.
+The figures come from `signoff sim signoff/trovco.toml flow --corner tt` on 2026-12-22, with the RTL that holds the test mode and its clock gate.
 
-| Figure | Value | Corner |
-|---|---|---|
-| Routing violations (`route_violations`) | 0 | |
-| Worst setup slack (`setup_slack_ns`) | 0.305 ns, alignment late budget | slow |
-| Worst hold slack (`hold_slack_ns`) | 0.206 ns, `start_sync` of side N | fast |
-| Alignment, late budget slack | 0.305 ns slow, 0.917 ns fast | |
-| Alignment, early budget slack | 2.760 ns slow, 2.518 ns fast | |
-| Slew, capacitance and fanout violations | 0 | |
-| Cells, without taps and fill | 1073 | |
-| Cell area, without taps and fill | 12150 um2 | |
-| Core area | 31799 um2 (35% utilisation) | |
+| Figure | Value |
+|---|---|
+| Routing violations (`route_violations`) | 0 |
+| Worst setup slack (`setup_slack_ns`), over slow and fast | 0.691 ns |
+| Worst hold slack (`hold_slack_ns`), over slow and fast | 0.215 ns |
+| Slew, capacitance and fanout violations | 0 |
+| Cells, without taps and fill | 1062 |
+| Cell area, without taps and fill | 12177 um2 |
+| Core area | 32454 um2 |
 
-One run takes about 2.5 to 3 minutes of wall time and 4 to 5 CPU minutes on two cores.
+One run takes about 3.3 minutes of wall time and 5 CPU minutes.
 
 ## Logic supply current
 
@@ -63,6 +61,4 @@ The synthesised netlist has no clock tree and no wires, so it gives a lower boun
 | Logic current, routed with clkbuf_2 and clkbuf_4 trees | 144.5 uA (clock trees 41 uA) | the same, present flow settings |
 | Logic current without the test mode, synthesised | 62.2 uA | logicpower on the RTL before the test mode, rates of levels tt |
 
-The levels figures come from `signoff sim` of the levels bench at tt on 2026-12-22, with the deck writing CKP and CKN into `levels.txt`. The other rows were run on the same day by the command lines above.
-
-The supply row is not met. Almost all of the logic's current is the clock pins of the registers on the ring clocks, which toggle at the ring rate whether or not their count moves (about 41 fJ a cycle for a dfrtp_1 at typical). 36 such registers count, and the 38 of the test counters and their synchronisers run in normal mode too, which costs about 39 uA. A clock gate on the test counters (sky130_fd_sc_hd__dlclkp) that closes outside test mode would bring the synthesised figure to about 62 uA. Even then the routed trees would add some 25 to 40 uA, so the channel would stand near 520 uA. The 20 uA that the architecture allowed for the logic is not reachable with two full-rate 8-bit counters per ring, and the counters themselves (for example a short full-rate prescaler with the upper bits clocked by its carry, within the alignment budget) or the analog budget must give way.
+The rows above were made before the test counters' clock was gated, by `signoff sim` of the levels bench at tt on 2026-12-22 and by the command lines above. `rtl/trovco_test_count.sv` now stops the test counters' clock outside test mode with a latch and an AND gate, and the same levels run then reads 64.7 uA of logic current and an `idd_ua` of 495.6 uA at tt (348.9 uA at ss_cold, 755.7 uA at ff_hot, where the row does not apply). That meets the specification's 500 uA by 4.4 uA on the synthesised netlist. The routed clock trees add more (41 uA before the gate), so the channel with its routed logic is not shown to meet 500 uA, and `signoff/pending` keeps that open. Almost all of the logic's current is the clock pins of the registers on the ring clocks, which toggle at the ring rate whether or not their count moves (about 41 fJ a cycle for a dfrtp_1 at typical). The 20 uA that the architecture allowed for the logic is not reachable with two full-rate 8-bit counters per ring, and the counters themselves (for example a short full-rate prescaler with the upper bits clocked by its carry, within the alignment budget) or the analog budget must give way.

@@ -63,7 +63,7 @@ Each ring has two 8-bit counters, one on each edge of its clock. Both start on t
 | primed | 1 | CLKS rising | one sample has been taken with both rings counting |
 | OUT, VALID | 12, 1 | CLKS rising | outputs |
 
-The alignment has a timing budget. The count that it uses may lag the ring phase seen by the SAFFs by up to 4/14 of a ring period, or lead it by up to 3/14, which is about a quarter period each way. With the fastest ring in the flow (250 MHz) that is 1.14 ns late or 0.86 ns early. The level shifter delay, the counter's clock-to-output delay and the skew between the capture flops and the SAFF sampling instant must fit inside it. CKP, CKN and CLKS are asynchronous clock groups for the flow, because the capture is made safe by the alignment and not by timing.
+The alignment has a timing budget. The count that it uses may lag the ring phase seen by the SAFFs by up to 4/14 of a ring period, or lead it by up to 3/14, which is about a quarter period each way. At 250 MHz that is 1.14 ns late or 0.86 ns early, the figures that the logic benches check. The flow times the ring clocks at 80 MHz, above the fastest overload rate of the ring bench, where the budget is 3.57 ns late or 2.68 ns early (`doc/flow.md`). The level shifter delay, the counter's clock-to-output delay and the skew between the capture flops and the SAFF sampling instant must fit inside it. CKP, CKN and CLKS are asynchronous clock groups for the flow, because the capture is made safe by the alignment and not by timing.
 
 ## Output, VALID and reset
 
@@ -84,7 +84,7 @@ A sequencer in the CLKS domain counts sample clocks from the edge that asserted 
 | 70 (64 after it opened) | window closes |
 | 72 | counts ready |
 
-Each ring has a 16-bit counter (`trovco_test_count`) on the rising edge of its own clock. It counts the CKx edges that fall inside the window. At 250 MHz a window holds 7812 or 7813 edges, so the counters never wrap. The counts stay in place after the window until TEST_EN is asserted again, and RST_N clears them.
+Each ring has a 16-bit counter (`trovco_test_count`) on the rising edge of its own clock. It counts the CKx edges that fall inside the window. At 250 MHz a window holds 7812 or 7813 edges, so the counters never wrap. The counts stay in place after the window until TEST_EN is asserted again, and RST_N clears them. Outside test mode each test counter's clock is stopped by a latch and an AND gate that follow TEST, so the 19 registers of a side do not toggle at the ring rate in normal operation. This saves about 36 uA at tt (`doc/flow.md`). TEST rises four CLKS periods before the window opens, so the gate is open long before the first counted edge, and the latch is transparent only while CKx is low, so the gated clock never glitches. Note that the counts hold while TEST is low, because their clock is stopped.
 
 The scan register holds 33 bits: a start bit, count P and count N, both MSB first. SO is low until the counts are loaded. The third SCLK rising edge after the counts are ready loads the register, and SO goes high with the start bit. Each further rising edge shifts one bit out, so after the 4th edge SO shows P[15], after the 19th P[0], after the 20th N[15] and after the 35th N[0]. Zeros follow. The host reads SO before each rising edge, after at least 36 edges in all, and it can let SCLK run from the start because the start bit marks the first bit. As an example, ring P made 1482 edges in the window of the testmode bench at tt (47.4 MHz with VTH on INP), so the scan read 1, then 0000010111001010, then count N. After TEST falls, the ready flag clears on the next CLKS edge and SO returns low two SCLK edges later.
 

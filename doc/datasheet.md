@@ -1,0 +1,107 @@
+# trovco datasheet
+
+trovco is a differential open-loop VCO-ADC channel in SKY130 for audio and biopotential signals. A PMOS transconductor steers two current-starved 7-stage rings in opposite directions, fourteen StrongARM samplers read the rings' phases at every sample clock, and the logic adds each ring's cycle count to its phase, differences it once per sample and subtracts the sides. The output is a 12-bit first-order noise-shaped count at 2.048 MHz. The rings use the cascode delay cell, in which each inverter sits between an outer PMOS and NMOS gated from the previous stage's internal nodes.
+
+Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; all runs are of 2026-12-22 on the extracted ring (capacitance only) with every other analog block from its schematic. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for the analog part and the logic |
+| INP, INN | in | 0.3 V common mode, 400 mVpp differential full scale |
+| CLKS | in | sample clock, 2.048 MHz, full swing |
+| RST_N | in | asynchronous reset of the logic, active low |
+| TEST_EN, TSEL_IN | in | test mode request, and which input gets the high test level |
+| SCLK | in | scan clock of the test counts |
+| OUT[11:0] | out | signed count a sample, OUT = P - N follows INP - INN |
+| VALID | out | OUT holds a difference of two samples with both rings counting |
+| TEST, TSEL | out | transmission-gate controls from the logic |
+| SO | out | scan output of the test counts (start bit, then P and N, MSB first) |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Input band | 20 Hz to 20 kHz |
+| Corners simulated | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C) |
+
+## Conversion
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| SNDR, -6 dBFS 1 kHz tone, 20 Hz to 20 kHz | 71.4 dB | 65.6 dB | 75.1 dB | model, `model` |
+| SNR | 78.6 dB | 79.1 dB | 78.7 dB | model, `model` |
+| THD, harmonics 2 to 9 | -72.3 dB | -65.8 dB | -77.5 dB | model, `model` |
+| Gain | 0.560 counts/mV | 0.600 counts/mV | 0.465 counts/mV | model, `model` |
+| Model against transistors, five DC levels | 0.04% of FS count | 0.17% | 0.34% | model and schematic, `agreement` |
+| DC levels -0.8 to +0.8 FS, errors of the `dc_levels` row | 0 | 0 | 0 | schematic, `levels` |
+
+SNDR has only been run at -6 dBFS. A sweep of SNDR against input level is not built yet. The third harmonic hangs on the cubic term of the model's ring curve and is known to within about 15 dB (`doc/model.md`), while every fit tried stays above the specification's 56 dB.
+
+![Output spectrum of the model at tt](spectrum.png)
+
+![Transfer curve, transistors and model, at tt](transfer.png)
+
+## Gain and offset before correction
+
+The channel has no trim, so offset and gain are given as they leave the chip. The supply bench's mismatch samples give them on the schematic with the extracted ring.
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| Full-scale gain of each side | 58.8 to 59.3 counts a sample (ss_cold, 2 samples) | | | `supply --samples 2` |
+| Gain mismatch between the sides | -0.33 to -0.18% (ss_cold, 2 samples) | | | `supply --samples 2` |
+| Zero-input offset | -0.37 and 0.02 count a sample (tt, 2 samples) | -0.41 and -0.18 | | `smallinput`, `supply --samples 2` |
+| Full-scale differential gain at 1.62, 1.8, 1.98 V, counts a sample | 109.9, 110.3, 110.6 | 117.6, 118.4, 119.7 | 90.7, 91.1, 91.4 | `gainsupply` (`make datasheet-plots`) |
+| Zero-input shift from 1.62 to 1.98 V, worst of 8 samples | 0.037% of FS deviation | 0.030% | 0.021% | CI run of 2026-12-22 on the earlier supply deck |
+
+![Full-scale gain against supply](gain_supply.png)
+
+## Noise
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| Transconductor input-referred noise, 20 Hz to 20 kHz | 6.17 uVrms | 6.18 | 6.18 | `.noise`, `noise` |
+| With the rings' phase-noise estimate | 6.52 uVrms | 6.53 | 6.96 | estimate, `noise` |
+
+The ring share scatters between runs of the same estimate (2.10 uVrms in the noise bench, 4.7 uVrms in the model bench at tt), for the reason given in `doc/model.md`.
+
+## Rings
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| Rest frequency at 100 uA, loaded by the readout | 43.24 MHz | 43.39 | 42.05 | extracted, `ring` (CI) |
+| Cascode ring at 100 uA (ring comparison bench) | 43.53 MHz | 43.27 | 40.99 | extracted, `ringcmp` |
+| Plain ring of equal gate area at 100 uA | 40.26 MHz | 38.69 | 37.30 | schematic, `ringcmp` |
+| Cascode ring phase noise at 1 MHz | -130.2 dBc/Hz | -131.1 | -126.8 | estimate, `ringcmp` |
+| Plain ring phase noise at 1 MHz | -126.9 dBc/Hz | -127.0 | -126.0 | estimate, `ringcmp` |
+| Cascode ring phase noise at 10 kHz | -88.4 dBc/Hz | -89.9 | -86.4 | estimate, `ringcmp` |
+| Plain ring phase noise at 10 kHz | -86.4 dBc/Hz | -85.7 | -85.7 | estimate, `ringcmp` |
+
+`doc/ring.md` gives the method and the device shares.
+
+![Ring layout](ring_layout.png)
+
+## Supply current and start-up
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| Analog current, running channel, at the corner's supply | 430.9 uA | 303.5 uA | 664.6 uA | schematic, `levels` |
+| Logic current at the measured ring and sample rates | 64.7 uA | 45.5 uA | 91.1 uA | synthesised netlist in OpenSTA, `levels` |
+| Total (`supply_current`, at most 500 uA at tt) | 495.6 uA | 348.9 uA | 755.7 uA | `levels` |
+| Start-up from a supply ramp to bias settled and both rings running | 2.23 us | 3.62 us | 3.73 us | `startup` (CI) |
+
+The logic current is that of the synthesised netlist without its clock trees. The routed netlist draws more (`doc/flow.md`), so the total with routed logic is not yet shown to meet 500 uA.
+
+## Test mode
+
+TEST_EN forces the inputs to the two test levels, and two 16-bit counters count each ring's rising edges over 64 sample clocks, then shift out on SO.
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|
+| Scanned counts P, N | 1465, 1171 | 1184, 898 | 1729, 1474 | schematic, `testmode` |
+| Scanned count against the edges counted in the same run | 0 | 0 | 0 | `testmode` |
+
+The test-mode deck runs at looser tolerances than the other channel decks, since it compares each ring with its own edges, so its counts differ by about 1% from a converged run.
