@@ -41,6 +41,8 @@ Every figure below names its source (model, schematic, or extracted layout for t
 
 SNDR has only been run at -6 dBFS. A sweep of SNDR against input level is not built yet. The third harmonic hangs on the cubic term of the model's ring curve and is known to within about 15 dB (`doc/model.md`), while every fit tried stays above the specification's 56 dB.
 
+The curves come from `make datasheet-plots` on 2026-12-22: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt (transistors -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample at -0.8 to 0.8 of full scale, model -89.92, -44.89, 0.00, 44.88 and 89.92).
+
 ![Output spectrum of the model at tt](spectrum.png)
 
 ![Transfer curve, transistors and model, at tt](transfer.png)
