@@ -24,9 +24,11 @@ cckn ckn 0 5f
 * The zero-input runs need the channel decks' 0.2 ns steps. Gear at reltol=2e-3 with 1 ns
 * steps locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
 * After 0.3 us the rings have settled: 16 periods from there read the same zero-input
-* difference as 20 periods from 0.4 us within 0.1 kHz (two samples at tt).
+* difference as 20 periods from 0.4 us within 0.1 kHz (two samples at tt). At 1.62 V and
+* ss_cold the rings idle near 34 MHz, so the 16 periods end by 0.8 us and 1.0 us leaves
+* room down to about 23 MHz.
 .options klu
-.tran 0.2n 0.8u
+.tran 0.2n 1.0u
 
 .control
 set num_threads=1
@@ -42,7 +44,7 @@ let fdiff_mhz = 16 / tp_low / 1e6 - 16 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
-tran 0.2n 0.8u
+tran 0.2n 1.0u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_high trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17

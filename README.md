@@ -25,20 +25,20 @@ The ring is drawn in Magic and every bench that holds it simulates the extracted
 | Drawn ring alone (`ring_f0`, `signoff/ring.toml`) | at least 12 MHz | 43.16 MHz | 43.32 MHz | 41.95 MHz | CI, SIGNOFF PASS with DRC, LVS and both ring faults |
 | Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | 6.17 | 6.18 | 6.18 | noise, CI |
 | The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 | 6.53 | 6.96 | noise, CI |
-| SNDR, -6 dBFS 1 kHz tone, model (`sndr`) | at least 56 dB (stretch 66 at tt) | 71.4 dB | 65.6 dB | 75.1 dB | model |
-| Model against transistors at five levels (`model_agreement`) | at most 2% of FS count | 0.04% | 0.17% | 0.34% | agreement |
-| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.037% worst of 8 | 0.030% worst of 8 | 0.021% worst of 8 | supply, CI (before the windows were shortened) |
-| Supply current at 1.8 V, analog and logic (`supply_current`) | at most 500 uA, tt | 495.6 uA (430.9 + 64.7) | | | levels |
-| Five DC levels (`dc_levels`) | 0 errors | 0 | | | levels |
+| SNDR, -6 dBFS 1 kHz tone, model (`sndr`) | at least 56 dB (stretch 66 at tt) | 74.4 dB | 77.8 dB | 69.2 dB | model, CI |
+| Model against transistors at five levels (`model_agreement`) | at most 2% of FS count | 0.29% | 0.17% | 0.34% | agreement, CI |
+| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.036% worst of 8 | 0.041% worst of 8 | 0.025% worst of 8 | supply, CI (tt, ff_hot); supply `--samples 8` (ss_cold) |
+| Supply current at 1.8 V, analog and logic (`supply_current`) | at most 500 uA, tt | 495.6 uA (430.9 + 64.7) | | | levels, CI |
+| Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels, CI |
 | 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp, CI |
 | Five DC levels, clock edges 1 ns through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | 0 | | | levels |
 | Small inputs, 0.1% and 0.5% of FS, count against the rings (`small_input`) | at most 2 counts in 36 samples | 0.11, 0.11 | 0.48, 0.23 | 0.41, 0.23 | smallinput |
 | Zero input with mismatch, the same comparison (`small_input_mismatch`) | at most 2 counts in 36 samples | 0.67, 0.65 (2 samples) | | | smallinput |
 | Start-up to bias settled and both rings running (`startup`) | at most 10 us | 2.23 us | 3.62 us | 3.73 us | startup, CI |
 | Sampler code, 1 V phases at 24 cycles a sample (`sampler_code`) | 0 errors | 0 | 0 | 0 | sampler, CI |
-| Test-mode scan count against the ring edges (`test_mode_count`) | at most 1 count | 0 | 0 | 0 | testmode |
+| Test-mode scan count against the ring edges (`test_mode_count`) | at most 1 count | 0 | 0 | 0 | testmode, CI |
 | Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | 0, 0 | | | logic (Icarus) |
-| Flow: route violations, setup and hold slack (`flow_*`) | 0, at least 0 ns, at least 0 ns | see `doc/flow.md` | | | flow |
+| Flow: route violations, setup and hold slack (`flow_*`) | 0, at least 0 ns, at least 0 ns | 0, 0.691 ns, 0.215 ns | | | flow, CI |
 
 The supply current holds the analog current of the running channel (levels deck) and the logic's current at the ring and sample rates measured in that same run. The levels post script synthesises the RTL onto sky130hd with Yosys, simulates the netlist in Icarus at those rates and reads its switching into OpenSTA's `report_power` (`scripts/logicpower.tcl`). That is the synthesised netlist without clock trees, and the routed logic draws more (`doc/flow.md`), which `signoff/pending` keeps open. The test counters' clock is gated off outside test mode, which saves about 36 uA.
 

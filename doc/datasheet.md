@@ -2,7 +2,7 @@
 
 trovco is a differential open-loop VCO-ADC channel in SKY130 for audio and biopotential signals. A PMOS transconductor steers two current-starved 7-stage rings in opposite directions, fourteen StrongARM samplers read the rings' phases at every sample clock, and the logic adds each ring's cycle count to its phase, differences it once per sample and subtracts the sides. The output is a 12-bit first-order noise-shaped count at 2.048 MHz. The rings use the cascode delay cell, in which each inverter sits between an outer PMOS and NMOS gated from the previous stage's internal nodes.
 
-Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; all runs are of 2026-12-22 on the extracted ring (capacitance only) with every other analog block from its schematic. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; all runs are of 2026-12-22 on the extracted ring (capacitance only) with every other analog block from its schematic. (CI) marks the clean-clone `.ci/run` of 20:42 to 21:40 UTC on commit 67e5340. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Pins
 
@@ -32,14 +32,14 @@ Every figure below names its source (model, schematic, or extracted layout for t
 
 | Figure | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz tone, 20 Hz to 20 kHz | 71.4 dB | 65.6 dB | 75.1 dB | model, `model` |
-| SNR | 78.6 dB | 79.1 dB | 78.7 dB | model, `model` |
-| THD, harmonics 2 to 9 | -72.3 dB | -65.8 dB | -77.5 dB | model, `model` |
-| Gain | 0.560 counts/mV | 0.600 counts/mV | 0.465 counts/mV | model, `model` |
-| Model against transistors, five DC levels | 0.04% of FS count | 0.17% | 0.34% | model and schematic, `agreement` |
+| SNDR, -6 dBFS 1 kHz tone, 20 Hz to 20 kHz | 74.4 dB | 77.8 dB | 69.2 dB | model, `model` (CI) |
+| SNR | 79.9 dB | 79.7 dB | 78.7 dB | model, `model` (CI) |
+| THD, harmonics 2 to 9 | -75.9 dB | -82.4 dB | -69.8 dB | model, `model` (CI) |
+| Gain | 0.561 counts/mV | 0.598 counts/mV | 0.465 counts/mV | model, `model` (CI) |
+| Model against transistors, five DC levels | 0.29% of FS count | 0.17% | 0.34% | model and schematic, `agreement` (CI) |
 | DC levels -0.8 to +0.8 FS, errors of the `dc_levels` row | 0 | 0 | 0 | schematic, `levels` |
 
-SNDR has only been run at -6 dBFS. A sweep of SNDR against input level is not built yet. The third harmonic hangs on the cubic term of the model's ring curve and is known to within about 15 dB (`doc/model.md`), while every fit tried stays above the specification's 56 dB.
+SNDR has only been run at -6 dBFS. A sweep of SNDR against input level is not built yet. The third harmonic hangs on the cubic term of the model's ring curve and is known to within about 15 dB (`doc/model.md`). Separate runs of the same bench on the same day read 71.4, 65.6 and 75.1 dB at tt, ss_cold and ff_hot, and every run stays above the specification's 56 dB.
 
 The curves come from `make datasheet-plots` on 2026-12-22: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt (transistors -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample at -0.8 to 0.8 of full scale, model -89.92, -44.89, 0.00, 44.88 and 89.92).
 
@@ -53,11 +53,11 @@ The channel has no trim, so offset and gain are given as they leave the chip. Th
 
 | Figure | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|
-| Full-scale gain of each side | 58.8 to 59.3 counts a sample (ss_cold, 2 samples) | | | `supply --samples 2` |
-| Gain mismatch between the sides | -0.33 to -0.18% (ss_cold, 2 samples) | | | `supply --samples 2` |
-| Zero-input offset | -0.37 and 0.02 count a sample (tt, 2 samples) | -0.41 and -0.18 | | `smallinput`, `supply --samples 2` |
+| Full-scale gain of each side | | 58.6 to 59.5 counts a sample (8 samples) | | `supply --samples 8` |
+| Gain mismatch between the sides | | -0.36 to 0.17% (8 samples) | | `supply --samples 8` |
+| Zero-input offset at 1.62 V | -0.37 and 0.02 count a sample (2 samples) | -0.43 to 0.28 (8 samples) | | `smallinput` (tt), `supply --samples 8` (ss_cold) |
 | Full-scale differential gain at 1.62, 1.8, 1.98 V, counts a sample | 109.9, 110.3, 110.6 | 117.6, 118.4, 119.7 | 90.7, 91.1, 91.4 | `gainsupply` (`make datasheet-plots`) |
-| Zero-input shift from 1.62 to 1.98 V, worst of 8 samples | 0.037% of FS deviation | 0.030% | 0.021% | CI run of 2026-12-22 on the earlier supply deck |
+| Zero-input shift from 1.62 to 1.98 V, worst of 8 samples | 0.036% of FS deviation | 0.041% | 0.025% | `supply` (CI at tt and ff_hot, `--samples 8` at ss_cold) |
 
 ![Full-scale gain against supply](gain_supply.png)
 

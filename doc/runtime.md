@@ -10,7 +10,7 @@ The table gives the CPU time of one run, from `signoff sim signoff/trovco.toml B
 | noise | .noise, then the ring's impulse sensitivity | 3.3 min (tt) | 3 | 10 | 15 |
 | model | gm sweep and .noise, nine ring points, ring noise estimate, 131072 samples of the model in Icarus, FFT | 4.7 to 5.3 min | 3, and 3 more for the fault `gm_tail_width` | 30 | 15 |
 | agreement | levels deck (14.1 us, whole channel with logic), then the model at five levels | 7.4 to 7.9 min | 3 | 23 | 60 |
-| supply | 2 x 0.8 us at 0.2 ns and 2 x 1.05 us on gear, both rings, samplers unclocked | 2.35 min a sample (ss_cold) | 24 | 56 | 20 |
+| supply | 2 x 1.0 us at 0.2 ns and 2 x 1.05 us on gear, both rings, samplers unclocked | 2.2 min a sample (ss_cold, 8 side by side) | 24 | 53 | 20 |
 | levels | 14.1 us, whole channel with logic, then the logic's power | 10.2 min (tt) | 4 | 41 | 60 |
 | ramp | 51.2 us, whole channel with logic | about 43 min (tt), estimated from 50.9 with Icarus | 1 | 43 | 110 |
 | startup | 14 us from a supply ramp, no logic | 4.5 min (tt) | 3 | 14 | 20 |
@@ -23,4 +23,4 @@ The table gives the CPU time of one run, from `signoff sim signoff/trovco.toml B
 
 That adds up to about 360 CPU minutes, three times the 120 minutes aimed at, so the run would not fit a 2-core machine in the 120 minutes that CI may take. Half of it is the small-input rows and the supply bench's mismatch samples, and most of the rest the four whole-channel benches, all of them for the same reason: two extracted rings with fourteen samplers, integrated finely enough that their relative phase is right. `ringcmp`, `sampler_offset` and `gainsupply` have no row and are not run by `signoff run`.
 
-The clean-clone `.ci/run` of 2026-12-22 (15:33 to 16:20 UTC, 8 cores, before the model, test mode and flow were added) took 47.4 minutes of wall time, 2790 s of it in `signoff run signoff/trovco.toml`'s spec check. The whole run on the present tree is given in the README once it has been made.
+The clean-clone `.ci/run` of 2026-12-22 (15:33 to 16:20 UTC, 8 cores, before the model, test mode and flow were added) took 47.4 minutes of wall time, 2790 s of it in `signoff run signoff/trovco.toml`'s spec check. The clean-clone `.ci/run` of 2026-12-22 from 20:42 to 21:40 UTC (8 cores, commit 67e5340, with the model, test mode and flow) took 57.8 minutes of wall time and 367 CPU minutes (user), 3052 s of it in the spec check of `signoff/trovco.toml`. The ramp started 18 minutes into the spec check and the small-input runs, whose rows come last, 27 to 33 minutes into it. That run failed on one supply sample at ss_cold whose zero-input window was 0.8 us (`doc/failures/supply-zero-input-window.md`), since lengthened to 1.0 us, about 0.2 CPU minute a sample more.

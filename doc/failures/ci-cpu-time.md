@@ -24,8 +24,8 @@ The samplers take three quarters of the time (462 of the channel's 700 transisto
 1. **Device bypass** (`bypass=1` in the configuration's options). It saved 17% of the CPU time, but moved the rings. In `signoff sim signoff/trovco.toml smallinput --corner tt` the reference difference at 0.5% of full scale went from 80.8 to 86.0 kHz and the channel counted 19 against 21.2 expected, so `small_input` missed with 2.15 counts. Dropped, as it was in the first round for the period of one ring.
 2. **Steps of at most 0.3 ns** in the channel deck, with the reference left at 0.2 ns. It saved 30% of the timepoints and about 15% of the CPU time, since each point took more iterations. `small_input` at tt missed with 2.11 counts at 0.1% of full scale (2 counted against 4.1). Dropped.
 3. **Logic in Verilator.** `make rtl` now also builds the logic with ngspice's `vlnggen` into a library that `d_cosim` runs inside ngspice, and `spice/logic.spice` loads it. The counts are unchanged: `small_input` at tt read 0.114 and 0.107 counts and the mismatch samples 0.671 and 0.652, exactly as with Icarus. The four runs took 50.6 CPU minutes against 58.5 before, on a busier machine. Kept.
-4. **Shorter supply windows.** The supply bench's zero-input transients now measure 16 periods after 0.3 us instead of 20 periods after 0.4 us, and its full-scale ones end at 1.05 us instead of 1.4 us. On two mismatch samples at tt the zero-input difference agreed with the old window within 0.1 kHz (-54.14 against -54.14 kHz, and 0.05 against -0.05 kHz). At ss_cold two samples read shift_pct 0.027% and 0.012% at 2.35 CPU minutes a sample, against 0.030% and 0.008% at 3.0 minutes before. Kept.
+4. **Shorter supply windows.** The supply bench's zero-input transients now measure 16 periods after 0.3 us instead of 20 periods after 0.4 us and end at 1.0 us instead of 1.1 us (0.8 us was too short at ss_cold, `doc/failures/supply-zero-input-window.md`), and its full-scale ones end at 1.05 us instead of 1.4 us. On two mismatch samples at tt the zero-input difference agreed with the old window within 0.1 kHz (-54.14 against -54.14 kHz, and 0.05 against -0.05 kHz). At ss_cold two samples read shift_pct 0.027% and 0.012% at 2.35 CPU minutes a sample, against 0.030% and 0.008% at 3.0 minutes before. Kept.
 
 ## What is left
 
-The run is still well over 120 CPU minutes. Steps and tolerances are already as loose as the small-input rows allow, so the remaining levers are in the circuit and in the benches' structure: a sampler with fewer devices (its NMOS and PMOS input pairs, reset devices and output latch come to 33 transistors), and fewer whole-channel sample clocks in the rows that need them. Both change what is signed off and are open.
+The whole clean-clone run of 2026-12-22 (20:42 to 21:40 UTC, with the model, test mode and flow added) took 367 CPU minutes and 57.8 minutes of wall time on 8 cores, still three times the 120 CPU minutes. Steps and tolerances are already as loose as the small-input rows allow, so the remaining levers are in the circuit and in the benches' structure: a sampler with fewer devices (its NMOS and PMOS input pairs, reset devices and output latch come to 33 transistors), and fewer whole-channel sample clocks in the rows that need them. Both change what is signed off and are open.
