@@ -27,7 +27,7 @@ The ring is drawn in Magic and every bench that holds it simulates the extracted
 | The same with the ring's phase-noise estimate (stretch) | at most 10 uVrms | 6.52 | 6.53 | 6.96 | noise, CI |
 | SNDR, -6 dBFS 1 kHz tone, model (`sndr`) | at least 56 dB (stretch 66 at tt) | 74.4 dB | 77.8 dB | 69.2 dB | model, CI |
 | Model against transistors at five levels (`model_agreement`) | at most 2% of FS count | 0.29% | 0.17% | 0.34% | agreement, CI |
-| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.036% worst of 8 | 0.041% worst of 8 | 0.025% worst of 8 | supply, CI (tt, ff_hot); supply `--samples 8` (ss_cold) |
+| Supply sensitivity with mismatch (`supply_sensitivity`) | at most 1% of FS deviation | 0.036% worst of 8 | 0.041% worst of 8 | 0.025% worst of 8 | supply, CI, and `--samples 8` at each corner on the 1.0 us deck |
 | Supply current at 1.8 V, analog and logic (`supply_current`) | at most 500 uA, tt | 495.6 uA (430.9 + 64.7) | | | levels, CI |
 | Five DC levels (`dc_levels`) | 0 errors | 0 | 0 | 0 | levels, CI |
 | 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | 0 (K = 3) | | | ramp, CI |
