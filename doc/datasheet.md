@@ -2,7 +2,7 @@
 
 trovco is a differential open-loop VCO-ADC channel in SKY130 for audio and biopotential signals. A PMOS transconductor steers two current-starved 7-stage rings in opposite directions, fourteen StrongARM samplers read the rings' phases at every sample clock, and the logic adds each ring's cycle count to its phase, differences it once per sample and subtracts the sides. The output is a 12-bit first-order noise-shaped count at 2.048 MHz. The rings use the cascode delay cell, in which each inverter sits between an outer PMOS and NMOS gated from the previous stage's internal nodes.
 
-Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; all runs are of 2026-12-22 on the extracted ring (capacitance only) with every other analog block from its schematic. (CI) marks the clean-clone `.ci/run` of 20:42 to 21:40 UTC on commit 67e5340. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; all runs are of 2026-12-22 on the extracted ring (capacitance only) with every other analog block from its schematic. (CI) marks the clean-clone `.ci/run` of 20:42 to 21:40 UTC on commit 67e5340. In the source column, schematic means the transistor channel with that extracted ring and every other block from its schematic, and extracted means the drawn ring on its own. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Pins
 
@@ -74,7 +74,7 @@ The ring share scatters between runs of the same estimate (2.10 uVrms in the noi
 
 | Figure | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|
-| Rest frequency at 100 uA, loaded by the readout | 43.24 MHz | 43.39 | 42.05 | extracted, `ring` (CI) |
+| Rest frequency at 100 uA, loaded by the readout | 43.24 MHz | 43.39 | 42.05 | extracted ring with schematic readout, `ring` (CI) |
 | Cascode ring at 100 uA (ring comparison bench) | 43.53 MHz | 43.27 | 40.99 | extracted, `ringcmp` |
 | Plain ring of equal gate area at 100 uA | 40.26 MHz | 38.69 | 37.30 | schematic, `ringcmp` |
 | Cascode ring phase noise at 1 MHz | -130.2 dBc/Hz | -131.1 | -126.8 | estimate, `ringcmp` |
