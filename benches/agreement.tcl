@@ -36,7 +36,7 @@ if {[catch {
             append text $line\n
         }
     }
-    curves::fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
+    template::fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
     set log [ringnoise::ngspice $folder levels $text]
     foreach line [split $log \n] {
         if {[regexp -nocase {mismatched XSPICE/co-simulator|time reversal} $line]} {

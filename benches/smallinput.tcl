@@ -1,7 +1,7 @@
 # smallinput: channel counts at small constant inputs against the rings' own frequency difference
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {counts drift runstats} {
+foreach script {counts drift runstats template} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -16,15 +16,6 @@ set clocks 40
 proc fail {message} {
     puts stderr "smallinput: $message"
     exit 1
-}
-
-proc fill {template path map} {
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set channel [open $path w]
-    puts -nonewline $channel [string map $map $text]
-    close $channel
 }
 
 # An error line or a co-simulator that lost its ports voids the run
@@ -64,7 +55,7 @@ set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROO
     @LOGIC@ [file join $folder logic.spice] @DIN@ $din @CLOCKS@ $clocks]
 
 # reference: rings and transconductor alone, at tolerances that hold their relative phase
-fill [file join $root benches smallinput_ref.sp] [file join $folder ref.sp] $map
+template::fill [file join $root benches smallinput_ref.sp] [file join $folder ref.sp] $map
 ngspice $folder ref.sp ref.log
 if {[catch {drift::figures [file join $folder ref.log] {fdiff_hz fp_hz fn_hz}} reference]} {
     fail $reference
@@ -72,8 +63,8 @@ if {[catch {drift::figures [file join $folder ref.log] {fdiff_hz fp_hz fn_hz}} r
 
 # whole channel with its logic, at the channel benches' tolerances; d_cosim finds
 # the compiled logic through $ROOT, which signoff fills in for its own decks only
-fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
-fill [file join $root benches smallinput_chan.sp] [file join $folder chan.sp] $map
+template::fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
+template::fill [file join $root benches smallinput_chan.sp] [file join $folder chan.sp] $map
 ngspice $folder chan.sp chan.log
 if {[catch {
     set table [wrdata::read [file join $folder counts.txt]]

@@ -1,7 +1,7 @@
 # Block curves of one corner for the real-number model, and runs of the model in Icarus
 
 set ::curves_dir [file dirname [file normalize [info script]]]
-foreach script {ringnoise edges sndr} {
+foreach script {ringnoise edges sndr template} {
     source [file join [file dirname $::curves_dir] scripts $script.tcl]
 }
 
@@ -22,19 +22,10 @@ namespace eval ::curves {
     variable ring_margin 250e-9
 }
 
-proc ::curves::fill {template path map} {
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set channel [open $path w]
-    puts -nonewline $channel [string map $map $text]
-    close $channel
-}
-
 # Runs benches/model_NAME.sp with its placeholders filled and returns its log
 proc ::curves::deck {folder name map} {
     variable root
-    fill [file join $root benches model_$name.sp] [file join $folder $name.sp] $map
+    template::fill [file join $root benches model_$name.sp] [file join $folder $name.sp] $map
     set channel [open [file join $folder $name.sp] r]
     set text [read $channel]
     close $channel
