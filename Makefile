@@ -12,7 +12,7 @@ RTL        := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists rtl channel test signoff headroom clean layout layout-png crossings datasheet-plots
 
-all: netlists rtl layout
+all: netlists rtl layout extract
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -49,6 +49,15 @@ $(BUILD)/layout/ring.mag: layout/ring.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
 
 layout-png: doc/ring_layout.png
+
+# the ring as Magic extracts it for signoff, and the same with its parallel fingers
+# joined, which the channel's benches simulate (one instance a mirror device, not 24)
+.PHONY: extract
+extract: $(BUILD)/extracted/ring_merged.spice
+
+$(BUILD)/extracted/ring_merged.spice: $(BUILD)/layout/ring.mag scripts/fingers.tcl $(BUILD)/xschem/ring_stage.spice $(BUILD)/xschem/ring_mirror.spice
+	signoff extract signoff/ring.toml ring
+	tclsh scripts/fingers.tcl $(BUILD)/extracted/ring.spice $@
 
 # datasheet curves: gain against supply, the model's spectrum and the transfer curve
 datasheet-plots: all
@@ -111,3 +120,11 @@ flow:
 
 gatelevel-faults:
 	tclsh tests/gatelevel/faults.tcl $(BUILD)/flow/results/sky130hd/trovco/base $(BUILD)/gatelevel/faults
+
+# THD at -6 dBFS from a converged DC sweep of transconductor and rings on
+# transistors, beside the model's THD at the same corner, outside CI
+.PHONY: linearity
+LINEARITY_CORNERS ?= tt ss_cold ff_hot
+
+linearity: all
+	tclsh scripts/linearity_sweep.tcl -j 2 $(BUILD)/linearity $(LINEARITY_CORNERS)

@@ -95,6 +95,18 @@ foreach point mfs m6db zero p6db pfs
   let index = index + 1
 end
 
+* smallest margin of tails, inputs and diodes over the sweep
+let min_margin = vecmin(tailp)
+set min_at = tailp
+foreach name tailn inp inn diodep dioden
+  let value = vecmin($name)
+  if value < min_margin
+    let min_margin = value
+    set min_at = $name
+  end
+end
+set margin_value = $&min_margin
+
 * Knee of ring P's sink at +FS: the rail voltage at which its current falls 1% under the
 * straight line through its current at the running rail and 0.1 V above. The model's vdsat
 * of the native sink reads half a volt in weak inversion, so we measure the knee instead.
@@ -113,5 +125,15 @@ meas dc knee when shortfall=0 cross=1
 let sinkp_margin_pfs = $railvalue - knee
 echo "sinkp_knee_pfs = $&knee"
 echo "sinkp_margin_pfs = $&sinkp_margin_pfs"
+
+* the sink joins the smallest margin, in mV for the row
+let min_margin = $margin_value
+if sinkp_margin_pfs < min_margin
+  let min_margin = sinkp_margin_pfs
+  set min_at = sinkp_pfs
+end
+let min_margin_mv = min_margin * 1e3
+echo "min_margin_mv = $&min_margin_mv"
+echo "smallest margin: $min_at"
 .endc
 .end

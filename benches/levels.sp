@@ -67,10 +67,11 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) i(vdd) v(ckp) v(ckn)
 
-* Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
-* small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
+* 0.4 ns steps at the default reltol keep this deck's figures where 0.2 ns puts them
+* (doc/runtime.md). Gear moved the level means by 4% at reltol=5e-3.
+.param tmax=0.4n
 .options klu
-.tran 1n 14.1u 0 0.2n
+.tran 1n 14.1u 0 {tmax}
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 # levels post: counts by sample clock, level errors, supply current and run cost
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {counts levels runstats edges logicpower} {
+foreach script {counts levels runstats edges logicpower figures} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -26,14 +26,7 @@ if {[catch {
     set cost [runstats::figures [file join $folder run.log] $clocks]
 
     # Analog current from the deck, logic current at the rings' mean rates
-    set channel [open [file join $folder run.log] r]
-    set log [read $channel]
-    close $channel
-    set printed [regexp -all -line -inline {^idd_ua\s*=\s*(\S+)\s*$} $log]
-    if {[llength $printed] != 2 || ![string is double -strict [lindex $printed 1]]} {
-        error "run.log: expected one idd_ua line from the deck, found [expr {[llength $printed] / 2}]"
-    }
-    set idd_analog [lindex $printed 1]
+    set idd_analog [dict get [figures::read [file join $folder run.log] idd_ua] idd_ua]
     set rates {}
     foreach ring {CKP CKN} {
         set found [edges::count $table $ring -from $current_from -to $current_to]
@@ -43,7 +36,7 @@ if {[catch {
         lappend rates [dict get $found frequency]
     }
     set logic [logicpower::current $root [file join $folder logic_power] \
-        $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP) {*}$rates]
+        $env(SIGNOFF_PROCESS) $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) {*}$rates]
     set idd_logic [dict get $logic idd_logic_ua]
 } message]} {
     puts stderr "levels: $message"
@@ -58,6 +51,7 @@ foreach name {errors min_step_counts max_residual_counts} {
 puts [format "ring_p_mhz = %.4f" [expr {[lindex $rates 0] * 1e-6}]]
 puts [format "ring_n_mhz = %.4f" [expr {[lindex $rates 1] * 1e-6}]]
 puts [format "idd_analog_ua = %.4g" $idd_analog]
+puts "logic Liberty: [file tail [dict get $logic liberty]]"
 puts [format "idd_logic_ua = %.4g" $idd_logic]
 puts [format "idd_ua = %.4g" [expr {$idd_analog + $idd_logic}]]
 foreach {name value} $cost {

@@ -8,8 +8,8 @@ set band {20 20e3}
 set tone_hz 1000
 set samples 131072
 
-# The noise bench's coarse pulse grid
-set pulses {-stride 16 -spread 1}
+# A coarser pulse grid than the noise bench's, to keep the bench short
+set pulses {-grid 48 -stride 12 -spread 1}
 
 # Half full scale by default, or one run a level in dBFS from the same block curves
 set levels {}
@@ -38,11 +38,19 @@ if {[catch {
     set folder $env(SIGNOFF_DIR)
     ringnoise::spiceinit $folder
 
-    # Ring points over the tone's currents, with a fifth to spare for the noise
-    set gm [curves::transconductor $folder]
-    set rest [dict get $gm rest]
-    lassign [curves::span $gm [expr {1.2 * $amplitude}]] low high
-    set ring [curves::ring $folder $low $high]
+    # Ring points over the tone's currents, with a fifth to spare for the noise.
+    # The diode currents do not depend on the sinks' drains, so a first sweep with
+    # them at mid-supply places the ring points.
+    set first [curves::transconductor $folder]
+    set rest [dict get $first rest]
+    lassign [curves::span $first [expr {1.2 * $amplitude}]] low high
+    set points [curves::ring_points $folder $low $high]
+    set ring [dict get $points table]
+
+    # Sinks' drains at the ring's own voltage at rest, for the noise and the final sweep
+    set vring [curves::ring_voltage $points $rest]
+    set gm [curves::transconductor $folder $vring]
+    curves::same_transfer $first $gm
     lassign [curves::at $ring $rest] f_rest slope
     set gain [expr {$slope * [dict get $gm gm_diff]}]
 
@@ -63,6 +71,7 @@ if {[catch {
         lassign [curves::simulate $image $folder tone $parameters $samples \
             +amplitude=$amplitude +tone=$tone_hz] log counts
         set result [sndr::analyse $counts $fs $tone_hz {*}$band]
+        set static [curves::static_harmonics $gm $ring $amplitude]
     } else {
         set rows {}
         foreach level $levels tone_amplitude $amplitudes {
@@ -87,6 +96,7 @@ if {$levels eq {}} {
     puts [format "thd_db = %.3f" [dict get $result thd_db]]
     puts [format "gain_counts_per_mv = %.5f" [expr {[dict get $result amplitude] / ($amplitude * 1e3)}]]
     puts [format "offset_counts = %.4f" [dict get $result mean]]
+    puts [format "static_thd_db = %.3f" [dict get $static thd_db]]
 } else {
     puts $table
 }
@@ -97,6 +107,9 @@ puts [format "ring_low_ua = %.3f" [expr {$low * 1e6}]]
 puts [format "ring_high_ua = %.3f" [expr {$high * 1e6}]]
 puts [format "ring_slope_khz_per_ua = %.4f" [expr {$slope * 1e-9}]]
 puts [format "fit_residual_khz = %.4f" [ringnoise::figure $log fit_residual_khz]]
+puts [format "fit_rms_khz = %.4f" [ringnoise::figure $log fit_rms_khz]]
+puts [format "vring_v = %.4f" $vring]
 puts [format "irn_uvrms = %.4f" $irn]
 puts [format "ring_uvrms = %.4f" $ring_noise]
 puts [format "noise_uvrms = %.4f" $total_noise]
+puts [format "cpu_s = %.1f" [curves::cpu_seconds]]

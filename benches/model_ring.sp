@@ -1,4 +1,4 @@
-* model: ring with its samplers at one input current, frequency over two sample periods
+* model: ring with its samplers at one input current, frequency over four sample periods
 
 .include @HEADER@
 .include @NETLIST@
@@ -18,11 +18,12 @@ xread vdd 0 clks ph0 ph1 ph2 ph3 ph4 ph5 ph6 d0 d1 d2 d3 d4 d5 d6 ck readout
 .ic v(xdut.p0)={vdd}
 
 .control
-save ph0 ph1
-tran 0.2n @STOP@ 0 0.2n
+save ph0 ph1 xdut.rl
+tran 0.1n @STOP@ 0 0.1n
 let d01 = v(ph0) - v(ph1)
+let rl = v(xdut.rl)
 set wr_singlescale
 set wr_vecnames
-wrdata @TABLE@ d01
+wrdata @TABLE@ d01 rl
 .endc
 .end

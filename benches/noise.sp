@@ -39,9 +39,9 @@ vdioden drp dioden 0
 xmirp diodep railp 0 ring_mirror
 xmirn dioden railn 0 ring_mirror
 
-* bottom rails held where the rings run them, VDD - 0.8 V (Vring 0.8 V)
-vrailp railp 0 {vdd-0.8}
-vrailn railn 0 {vdd-0.8}
+* bottom rails held where the rings run them, at the ring's own voltage
+vrailp railp 0 {vdd-@VRING@}
+vrailn railn 0 {vdd-@VRING@}
 
 * wire loads as in the channel
 cgp gp 0 8f

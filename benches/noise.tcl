@@ -17,14 +17,16 @@ if {[catch {
     set channel [open [file join $root benches noise.sp] r]
     set lines [split [read $channel] \n]
     close $channel
-    set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    set template "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     foreach line [lrange $lines 1 end] {
         if {![regexp -nocase {^\s*\.include\s} $line]} {
-            append text $line\n
+            append template $line\n
         }
     }
-    set log [ringnoise::ngspice $folder noise $text]
-    set irn [ringnoise::figure $log irn_uvrms]
+
+    # Rest currents and gain first, with the sinks' drains at mid-supply, since the
+    # diode currents do not depend on them
+    set log [ringnoise::ngspice $folder noise_rest [string map [list @VRING@ [expr {0.5 * $env(SIGNOFF_VDD)}]] $template]]
     set diode_p [ringnoise::figure $log diode_p_ua]
     set diode_n [ringnoise::figure $log diode_n_ua]
     set gm [expr {[ringnoise::figure $log gm_diff_ua_per_v] * 1e-6}]
@@ -32,11 +34,23 @@ if {[catch {
         error "rest currents $diode_p and $diode_n uA or gain $gm A/V not positive"
     }
 
-    # Ring at the mean rest current: its slope df/dI and its phase noise
+    # Ring at the mean rest current: its slope df/dI, its voltage and its phase noise
     set current [expr {0.5 * ($diode_p + $diode_n) * 1e-6}]
-    set low [ringnoise::rest_period $folder cascode [expr {(1 - $step) * $current}] low]
-    set high [ringnoise::rest_period $folder cascode [expr {(1 + $step) * $current}] high]
+    set low [ringnoise::rest_run $folder cascode [expr {(1 - $step) * $current}] low]
+    set high [ringnoise::rest_run $folder cascode [expr {(1 + $step) * $current}] high]
+    set vring [expr {0.5 * ([dict get $low vring] + [dict get $high vring])}]
+    set low [dict get $low period]
+    set high [dict get $high period]
     set slope [expr {(1.0 / $high - 1.0 / $low) / (2 * $step * $current)}]
+
+    # Transconductor noise with the sinks' drains at the ring's voltage
+    set log [ringnoise::ngspice $folder noise [string map [list @VRING@ [format %.6f $vring]] $template]]
+    set irn [ringnoise::figure $log irn_uvrms]
+    foreach name {diode_p_ua diode_n_ua} rest [list $diode_p $diode_n] {
+        if {abs([ringnoise::figure $log $name] - $rest) > 1e-3} {
+            error "$name moved from $rest to [ringnoise::figure $log $name] with the sinks at the ring's voltage"
+        }
+    }
     set gain [expr {$slope * $gm}]
     set period [expr {0.5 * ($low + $high)}]
     set estimate [ringnoise::estimate $folder cascode $current $period {*}$pulses]
@@ -51,6 +65,7 @@ if {[catch {
 }
 
 puts [format "irn_uvrms = %.4f" $irn]
+puts [format "vring_v = %.4f" $vring]
 puts [format "ring_current_ua = %.2f" [expr {$current * 1e6}]]
 puts [format "ring_slope_khz_per_ua = %.4f" [expr {$slope * 1e-9}]]
 puts [format "gain_mhz_per_v = %.4f" [expr {$gain * 1e-6}]]

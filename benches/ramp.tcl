@@ -64,7 +64,7 @@ if {[llength $failed] > 0} {
     fail [join $failed "; "]
 }
 
-# An error line or a co-simulator that lost its ports voids a part
+# A part whose log holds a voiding line (scripts/figures.tcl) fails
 dict for {name part} $parts {
     set path [file join $folder $name.log]
     set line [figures::void_line $path]

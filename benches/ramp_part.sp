@@ -1,5 +1,8 @@
 * ramp part: whole channel with its logic over part of a slow full-scale ramp
 
+* 0.4 ns steps keep the ramp's figure where 0.2 ns puts it (doc/runtime.md); a tmax in
+* the header overrides this
+.param tmax=0.4n
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/channel.spice
@@ -65,10 +68,8 @@ cckn ckn 0 5f
 
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
-* Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
-* small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
 .options klu
-.tran 1n {tstop} 0 0.2n
+.tran 1n {tstop} 0 {tmax}
 
 .control
 set num_threads=1

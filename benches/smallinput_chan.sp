@@ -8,7 +8,6 @@
 .param ts=488.28125n
 .param edge0=100n
 .param din=@DIN@
-.param tstop={edge0 + @CLOCKS@*ts}
 
 vinp srcp 0 {0.3 + din/2}
 vinn srcn 0 {0.3 - din/2}
@@ -55,12 +54,13 @@ cckp ckp 0 5f
 cckn ckn 0 5f
 
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
+.save v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
 .save v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
 * Steps of at most 0.2 ns at the default reltol keep the two rings' relative phase (rows
 * small_input). Gear at reltol=2e-3 with 1 ns steps locked them together.
 .options klu
-.tran 1n {tstop} 0 0.2n
+.tran 1n @TSTOP@ 0 0.2n
 
 .control
 set num_threads=1
@@ -68,9 +68,10 @@ set num_threads=1
 set xtrtol=7
 run
 rusage tranpoints trantime
-linearize v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 set wr_singlescale
 set wr_vecnames
-wrdata counts.txt v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
+wrdata @PHASES@ v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
+linearize v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
+wrdata @COUNTS@ v(clks) v(valid) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 .endc
 .end

@@ -24,29 +24,16 @@ cckn ckn 0 5f
 .ic v(xdut.xringp.p0)={vdd} v(xdut.xringn.p0)={vdd}
 .save v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
 
-* These tolerances hold the rings' relative phase: 0.1% of full scale reads within
-* 2 kHz of a run at reltol=1e-4 and a 0.05 ns step, with 80 cycles counted.
+* Tolerances at which the rings' relative phase has converged (doc/failures/rings-locked-by-the-simulator.md)
 .options klu
-.tran 0.2n 2.8u
+.tran 0.2n @TSTOP@
 
 .control
 set num_threads=1
 run
-let dp = v(xdut.php0) - v(xdut.php1)
-let dn = v(xdut.phn0) - v(xdut.phn1)
-let tp = 0
-let tn = 0
-meas tran tp trig dp val=0 td=0.4u rise=1 targ dp val=0 td=0.4u rise=81
-meas tran tn trig dn val=0 td=0.4u rise=1 targ dn val=0 td=0.4u rise=81
-if tp > 0
-  if tn > 0
-    let fp = 80 / tp
-    let fn = 80 / tn
-    let fdiff = fp - fn
-    echo "fp_hz = $&fp"
-    echo "fn_hz = $&fn"
-    echo "fdiff_hz = $&fdiff"
-  end
-end
+rusage tranpoints trantime
+set wr_singlescale
+set wr_vecnames
+wrdata @PHASES@ v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
 .endc
 .end

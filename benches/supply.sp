@@ -11,8 +11,8 @@ rsp srcp inp 1k
 rsn srcn inn 1k
 
 * Samplers unclocked, test mode off. Held in reset, a sampler shows the rings only its
-* input devices, its drain resets and its PMOS pair's switches, so the channel here has
-* samplers of those devices alone (channel_idle, written by benches/supply.tcl).
+* tail, its two input pairs and the cross NMOS on the NMOS pair's drains, so the channel
+* here has samplers of those devices alone (channel_idle, written by benches/supply.tcl).
 vclk clks 0 0
 vtest test 0 0
 vtsel tsel 0 0
@@ -27,12 +27,10 @@ cckn ckn 0 5f
 
 * The zero-input runs need the channel decks' 0.2 ns steps. Gear at reltol=2e-3 with 1 ns
 * steps locked the two rings of every mismatch sample at tt (offsets under 0.01 count).
-* After 0.3 us the rings have settled: 16 periods from there read the same zero-input
-* difference as 20 periods from 0.4 us within 0.1 kHz (two samples at tt). At 1.62 V and
-* ss_cold the rings idle near 34 MHz, so the 16 periods end by 0.8 us and 1.0 us leaves
-* room down to about 23 MHz.
+* Eight periods from 0.15 us: at 1.62 V and ss_cold the rings idle near 34 MHz, so they
+* end by 0.39 us, and 0.45 us leaves room down to about 27 MHz.
 .options klu
-.tran 0.2n 1.0u
+.tran 0.2n 0.45u
 
 .control
 set num_threads=1
@@ -42,45 +40,45 @@ alter vdd dc=1.62
 run
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_low trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
-meas tran tn_low trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
-let fdiff_mhz = 16 / tp_low / 1e6 - 16 / tn_low / 1e6
+meas tran tp_low trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9
+meas tran tn_low trig dn val=0 td=0.15u rise=1 targ dn val=0 td=0.15u rise=9
+let fdiff_mhz = 8 / tp_low / 1e6 - 8 / tn_low / 1e6
 
 * zero input at 1.98 V
 alter vdd dc=1.98
-tran 0.2n 1.0u
+tran 0.2n 0.45u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_high trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
-meas tran tn_high trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
-let fdiff_mhz = 16 / tp_high / 1e6 - 16 / tn_high / 1e6
+meas tran tp_high trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9
+meas tran tn_high trig dn val=0 td=0.15u rise=1 targ dn val=0 td=0.15u rise=9
+let fdiff_mhz = 8 / tp_high / 1e6 - 8 / tn_high / 1e6
 
 * +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves.
-* The slow ring runs near 26 MHz at ss_cold: 0.3 us to settle and 0.62 us for 16 periods, so 1.05 us
+* The slow ring runs near 26 MHz at ss_cold, so eight periods from 0.15 us end by 0.46 us
 option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 1n 1.05u
+tran 1n 0.5u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_pos trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
-meas tran tn_pos trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
-let fdiff_mhz = 16 / tp_pos / 1e6 - 16 / tn_pos / 1e6
-let fp_mhz = 16 / tp_pos / 1e6
-let fn_mhz = 16 / tn_pos / 1e6
+meas tran tp_pos trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9
+meas tran tn_pos trig dn val=0 td=0.15u rise=1 targ dn val=0 td=0.15u rise=9
+let fdiff_mhz = 8 / tp_pos / 1e6 - 8 / tn_pos / 1e6
+let fp_mhz = 8 / tp_pos / 1e6
+let fn_mhz = 8 / tn_pos / 1e6
 
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 1n 1.05u
+tran 1n 0.5u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
-meas tran tp_neg trig dp val=0 td=0.3u rise=1 targ dp val=0 td=0.3u rise=17
-meas tran tn_neg trig dn val=0 td=0.3u rise=1 targ dn val=0 td=0.3u rise=17
-let fdiff_mhz = 16 / tp_neg / 1e6 - 16 / tn_neg / 1e6
-let fp_mhz = 16 / tp_neg / 1e6
-let fn_mhz = 16 / tn_neg / 1e6
+meas tran tp_neg trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9
+meas tran tn_neg trig dn val=0 td=0.15u rise=1 targ dn val=0 td=0.15u rise=9
+let fdiff_mhz = 8 / tp_neg / 1e6 - 8 / tn_neg / 1e6
+let fp_mhz = 8 / tp_neg / 1e6
+let fn_mhz = 8 / tn_neg / 1e6
 
 * differential frequencies, MHz, from the four transients in order
 let fdiff_low_mhz = tran1.fdiff_mhz

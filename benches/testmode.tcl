@@ -1,12 +1,13 @@
 # testmode post: scanned counts against the ring clocks' edges, and run cost
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {testmode runstats} {
+foreach script {testmode runstats figures} {
     source [file join $root scripts $script.tcl]
 }
 
 if {[catch {
     set folder $env(SIGNOFF_DIR)
+    figures::check [file join $folder run.log]
     set table [wrdata::read [file join $folder testmode.txt]]
     set result [testmode::analyse $table $env(SIGNOFF_VDD)]
     set clocks [expr {[lindex [dict get $table columns] 0 end] * 2.048e6}]

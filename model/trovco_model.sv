@@ -38,6 +38,7 @@ module trovco_model (
     real ring_scale;
     real ring_coefficient[MAX_DEGREE + 1];
     real fit_residual;
+    real fit_rms;
 
     real noise_density;
     int  noise_seed;
@@ -159,14 +160,14 @@ module trovco_model (
             int best;
             best = col;
             for (int r = col + 1; r < n; r++)
-                if ($abs(a[r][col]) > $abs(a[best][col])) best = r;
+                if (magnitude(a[r][col]) > magnitude(a[best][col])) best = r;
             for (int c = 0; c <= n; c++) begin
                 real swap;
                 swap = a[col][c];
                 a[col][c] = a[best][c];
                 a[best][c] = swap;
             end
-            if ($abs(a[col][col]) < 1.0e-12) $fatal(1, "model: ring fit is singular");
+            if (magnitude(a[col][col]) < 1.0e-12) $fatal(1, "model: ring fit is singular");
             for (int r = 0; r < n; r++) begin
                 if (r == col) continue;
                 factor = a[r][col] / a[col][col];
@@ -176,11 +177,18 @@ module trovco_model (
         for (int k = 0; k < n; k++) ring_coefficient[k] = a[k][n] / a[k][k];
 
         fit_residual = 0.0;
+        fit_rms = 0.0;
         for (int i = 0; i < ring_points; i++) begin
-            error = $abs(ring_at(ring_current[i]) - ring_frequency[i]);
+            error = magnitude(ring_at(ring_current[i]) - ring_frequency[i]);
             if (error > fit_residual) fit_residual = error;
+            fit_rms += error * error;
         end
+        fit_rms = $sqrt(fit_rms / ring_points);
     endtask
+
+    function automatic real magnitude(real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
 
     // SAFF word of a phase state, D6..D0 as in the phase code of the logic
     function automatic logic [6:0] saff_word(int state);
@@ -255,7 +263,7 @@ module trovco_model (
     end
 
     // Samplers
-    // The state is the phase in fourteenths of a cycle at the CLKS rising next_edge.
+    // The state is the phase in fourteenths of a cycle at the CLKS rising edge.
     initial DP = 7'b0;
     initial DN = 7'b0;
 

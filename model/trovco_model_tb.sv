@@ -38,6 +38,7 @@ module trovco_model_tb;
         if (!$value$plusargs("settle=%d", settle)) settle = 8;
         analog.load(params);
         $display("fit_residual_khz = %.4f", analog.fit_residual * 1.0e-3);
+        $display("fit_rms_khz = %.4f", analog.fit_rms * 1.0e-3);
         $display("rest_p_mhz = %.6f", analog.ring_at(analog.drain_current(0, 0.0)) * 1.0e-6);
         $display("rest_n_mhz = %.6f", analog.ring_at(analog.drain_current(1, 0.0)) * 1.0e-6);
     end

@@ -1,7 +1,14 @@
-# Figures that an ngspice deck prints, read from its log
+# Figures that an ngspice deck prints, and the lines that void its run
 
 namespace eval ::figures {
-    namespace export values read void_line text
+    namespace export values read check void_line voiding_line text
+
+    # One rule for every ngspice log: an error or fatal line, a failed measure
+    # (either form), a step that became too small, or a co-simulator that lost
+    # its ports or ran back in time. Icarus reports the last as a time reversal.
+    # Verilator cannot tell, so d_cosim's own note that the analog time fell
+    # behind the logic's is the only trace of it there.
+    variable void_pattern {^\s*(error|fatal)|failed!|=\s*failed\s*$|timestep too small|mismatched XSPICE/co-simulator|time reversal|XSPICE time is behind vtime}
 }
 
 proc ::figures::text {path} {
@@ -12,6 +19,29 @@ proc ::figures::text {path} {
     set text [::read $channel]
     close $channel
     return $text
+}
+
+# First line of a log's text that voids its run, trimmed, or "" for none
+proc ::figures::voiding_line {text} {
+    variable void_pattern
+    foreach line [split $text \n] {
+        if {[regexp -nocase $void_pattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+proc ::figures::void_line {path} {
+    return [voiding_line [text $path]]
+}
+
+# Fails on a log that a voiding line spoils
+proc ::figures::check {path} {
+    set line [void_line $path]
+    if {$line ne ""} {
+        error "$path: $line"
+    }
 }
 
 # "name = value" lines of an ngspice log, for the names asked; each must
@@ -33,24 +63,8 @@ proc ::figures::values {path names} {
     return $result
 }
 
-# The same, from a log that an error line or a failed measure anywhere voids
+# The same, from a log that no voiding line spoils
 proc ::figures::read {path names} {
-    foreach line [split [text $path] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|failed!|timestep too small} $line]} {
-            error "$path: [string trim $line]"
-        }
-    }
+    check $path
     return [values $path $names]
-}
-
-# The first line of a cosimulation log that voids its run, or "" for none:
-# an error line, or a co-simulator that lost its ports or ran back in time
-proc ::figures::void_line {path} {
-    set text [text $path]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|mismatched XSPICE/co-simulator|time reversal} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
 }

@@ -4,11 +4,11 @@ namespace eval ::idleview {
     namespace export sampler readout channel
 
     # Devices that an unclocked sampler shows its inputs: the tail, both input
-    # pairs, the resets of the NMOS pair's drains and the PMOS pair's switches
-    variable kept {XMT XMIP XMIN XMRDP XMRDN XMPIP XMPIN XMSP XMSN CSP CSN}
+    # pairs, and the cross NMOS that hold the NMOS pair's drains
+    variable kept {XMT XMIP XMIN XMNP XMNN XMPIP XMPIN CT CDP CDN}
 
-    # With CLK low, CLKB is high and the switches' far nodes AP and AN sit at VSS
-    variable held {CLK VSS CLKB VDD AP VSS AN VSS}
+    # With CLK low the sense nodes are reset to VDD, and AP and AN are cleared to CLK
+    variable held {CLK VSS XP VDD XN VDD AP VSS AN VSS}
 }
 
 proc ::idleview::lines {text} {

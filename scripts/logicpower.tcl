@@ -22,24 +22,39 @@ proc ::logicpower::sources {root} {
     return $files
 }
 
-# Liberty of the sky130hd corner nearest to a process and temperature, and its supply
-proc ::logicpower::liberty {process temp} {
+# Liberty of the sky130hd corner nearest to a process, temperature and supply, and
+# its supply. The kit has no Liberty for a mixed process, so fs and sf take tt. Among
+# the process's files the nearest temperature wins, then the nearest supply.
+proc ::logicpower::liberty {process temp vdd} {
     global env
-    if {![string is double -strict $temp]} {
-        error "temperature \"$temp\" is not a number"
+    foreach {name value} [list temperature $temp supply $vdd] {
+        if {![string is double -strict $value]} {
+            error "$name \"$value\" is not a number"
+        }
     }
     switch -- $process {
-        tt {set name tt_025C_1v80}
-        ss {set name [expr {$temp < 25 ? "ss_n40C_1v60" : "ss_100C_1v60"}]}
-        ff {set name [expr {$temp < 25 ? "ff_n40C_1v95" : "ff_100C_1v95"}]}
+        tt - ss - ff {set library $process}
+        fs - sf {set library tt}
         default {error "no sky130hd Liberty for process \"$process\""}
     }
-    set path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$name.lib]
-    if {![file exists $path]} {
-        error "$path: no such file"
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
     }
-    regexp {_(\d)v(\d+)$} $name -> volts hundredths
-    return [list $path $volts.$hundredths]
+    set folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    set candidates {}
+    foreach path [glob -nocomplain -directory $folder sky130_fd_sc_hd__${library}_*.lib] {
+        if {[regexp {__[a-z]+_(n?)(\d+)C_(\d)v(\d+)\.lib$} [file tail $path] -> minus degrees volts hundredths]} {
+            set corner_temp [expr {($minus eq "n" ? -1 : 1) * [scan $degrees %d]}]
+            set corner_vdd $volts.$hundredths
+            lappend candidates [list $path $corner_vdd [expr {abs($corner_temp - $temp)}] \
+                [expr {abs($corner_vdd - $vdd)}]]
+        }
+    }
+    if {[llength $candidates] == 0} {
+        error "no sky130hd Liberty of process $library in $folder"
+    }
+    set best [lindex [lsort -real -index 2 [lsort -real -index 3 [lsort -index 0 $candidates]]] 0]
+    return [lrange $best 0 1]
 }
 
 proc ::logicpower::run {log args} {
@@ -213,14 +228,14 @@ proc ::logicpower::report {work netlist liberty vcd rate_p rate_n spef} {
 # The gate-level run's switching goes into report_power through a VCD. A fresh
 # synthesis has no clock tree and no wires, so its figure is a lower bound; the flow's
 # routed netlist and SPEF can be given instead.
-proc ::logicpower::current {root work process temp rate_p rate_n {netlist ""} {spef ""}} {
+proc ::logicpower::current {root work process temp vdd rate_p rate_n {netlist ""} {spef ""}} {
     foreach rate [list $rate_p $rate_n] {
         if {![string is double -strict $rate] || $rate <= 0} {
             error "ring rate \"$rate\" is not a positive number"
         }
     }
     file mkdir $work
-    lassign [liberty $process $temp] library volts
+    lassign [liberty $process $temp $vdd] library volts
     if {$netlist eq ""} {
         set netlist [synthesize $root $work $library]
     }
@@ -232,13 +247,13 @@ proc ::logicpower::current {root work process temp rate_p rate_n {netlist ""} {s
     set vcd [simulate $work $netlist $rate_p $rate_n]
     set power [read_report [report $work $netlist $library $vcd $rate_p $rate_n $spef]]
     return [dict create idd_logic_ua [expr {[dict get $power total] / $volts * 1e6}] \
-        power_uw [expr {[dict get $power total] * 1e6}] liberty_vdd $volts]
+        power_uw [expr {[dict get $power total] * 1e6}] liberty_vdd $volts liberty $library]
 }
 
-# Command line: logicpower.tcl WORK PROCESS TEMP RATE_P_HZ RATE_N_HZ ?NETLIST SPEF?
+# Command line: logicpower.tcl WORK PROCESS TEMP VDD RATE_P_HZ RATE_N_HZ ?NETLIST SPEF?
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 5 && [llength $::argv] != 7} {
-        puts stderr "usage: tclsh logicpower.tcl WORK PROCESS TEMP RATE_P_HZ RATE_N_HZ ?NETLIST SPEF?"
+    if {[llength $::argv] != 6 && [llength $::argv] != 8} {
+        puts stderr "usage: tclsh logicpower.tcl WORK PROCESS TEMP VDD RATE_P_HZ RATE_N_HZ ?NETLIST SPEF?"
         exit 2
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
@@ -246,7 +261,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "logicpower: $result"
         exit 1
     }
-    dict for {name value} $result {
-        puts [format "%s = %.4g" $name $value]
+    puts "liberty: [file tail [dict get $result liberty]]"
+    foreach name {idd_logic_ua power_uw liberty_vdd} {
+        puts [format "%s = %.4g" $name [dict get $result $name]]
     }
 }

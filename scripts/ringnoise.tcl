@@ -3,6 +3,7 @@
 set ::ringnoise_dir [file dirname [file normalize [info script]]]
 source [file join $::ringnoise_dir isf.tcl]
 source [file join $::ringnoise_dir spectrum.tcl]
+source [file join $::ringnoise_dir figures.tcl]
 
 namespace eval ::ringnoise {
     variable root [file dirname $::ringnoise_dir]
@@ -61,7 +62,7 @@ proc ::ringnoise::spiceinit {folder} {
     close $channel
 }
 
-# Runs one deck in the folder and returns its log. Any error line voids the run.
+# Runs one deck in the folder and returns its log, which check_log must pass
 proc ::ringnoise::ngspice {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -81,12 +82,11 @@ proc ::ringnoise::ngspice {folder name text} {
     return $output
 }
 
-# An ngspice log must hold no error line and no failed measure
+# An ngspice log must hold no line that voids its run
 proc ::ringnoise::check_log {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {=\s*failed\s*$} $line]} {
-            error [string trim $line]
-        }
+    set line [figures::voiding_line $text]
+    if {$line ne ""} {
+        error $line
     }
 }
 
@@ -130,17 +130,26 @@ proc ::ringnoise::ring_deck {title name current clocks} {
 # Rest period with the samplers clocked, as the ring bench runs it:
 # ten periods of PH0 - PH1 from 0.5 us
 proc ::ringnoise::rest_period {folder name current {label rest}} {
+    return [dict get [rest_run $folder $name $current $label] period]
+}
+
+# The same run, with the ring's voltage (VDD less its bottom rail) over those periods
+proc ::ringnoise::rest_run {folder name current {label rest}} {
     variable step
     set text [ring_deck "$name ring at $current A, samplers clocked" $name $current 1]
-    append text "\n.control\nsave ph0 ph1\ntran $step 1.1u 0 $step\n"
+    append text "\n.control\nsave ph0 ph1 vdd xdut.rl\ntran $step 1.1u 0 $step\n"
     append text "let d01 = v(ph0)-v(ph1)\n"
     append text "meas tran period trig d01 val=0 td=0.5u rise=1 targ d01 val=0 td=0.5u rise=11\n"
-    append text "echo \"period_s = \$&period\"\n.endc\n.end\n"
-    set period [figure [ngspice $folder ${name}_$label $text] period_s]
-    if {$period <= 0} {
-        error "$name ring at $current A: period $period is not positive"
+    append text "meas tran vtop avg v(vdd) from=0.5u to=1.1u\nmeas tran vrail avg v(xdut.rl) from=0.5u to=1.1u\n"
+    append text "let vring = vtop - vrail\n"
+    append text "echo \"period_s = \$&period\"\necho \"vring_v = \$&vring\"\n.endc\n.end\n"
+    set log [ngspice $folder ${name}_$label $text]
+    set period [figure $log period_s]
+    set vring [figure $log vring_v]
+    if {$period <= 0 || $vring <= 0} {
+        error "$name ring at $current A: period $period or ring voltage $vring is not positive"
     }
-    return [expr {$period / 10.0}]
+    return [dict create period [expr {$period / 10.0}] vring $vring]
 }
 
 # Transient with the samplers idle (CLKS low) and, if given, charge pulses

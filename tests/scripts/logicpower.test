@@ -24,28 +24,49 @@ test logicpower-report-missing {a missing report fails} -body {
 
 test logicpower-liberty {corners map onto the kit's Liberty and its supply} -body {
     set names {}
-    foreach {process temp} {tt 27 ss -40 ff 125} {
-        lassign [logicpower::liberty $process $temp] path volts
+    foreach {process temp vdd} {tt 27 1.8 ss -40 1.62 ff 125 1.98 ff 125 1.62} {
+        lassign [logicpower::liberty $process $temp $vdd] path volts
         lappend names [file rootname [file tail $path]] $volts
     }
     set names
-} -result {sky130_fd_sc_hd__tt_025C_1v80 1.80 sky130_fd_sc_hd__ss_n40C_1v60 1.60 sky130_fd_sc_hd__ff_100C_1v95 1.95}
+} -result {sky130_fd_sc_hd__tt_025C_1v80 1.80 sky130_fd_sc_hd__ss_n40C_1v60 1.60 sky130_fd_sc_hd__ff_100C_1v95 1.95 sky130_fd_sc_hd__ff_100C_1v65 1.65}
+
+# The kit has no fs or sf Liberty, so a mixed process takes tt at the nearest temperature
+test logicpower-liberty-mixed {fs and sf take the tt Liberty nearest in temperature, cold and hot} -body {
+    set names {}
+    foreach {process temp} {fs -40 sf -40 fs 125 sf 125 sf 60 fs 70} {
+        lappend names [file rootname [file tail [lindex [logicpower::liberty $process $temp 1.62] 0]]]
+    }
+    set names
+} -result {sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__tt_100C_1v80 sky130_fd_sc_hd__tt_100C_1v80 sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__tt_100C_1v80}
+
+test logicpower-liberty-supply {the nearest supply at the nearest temperature, from either side} -body {
+    set names {}
+    foreach vdd {1.30 1.39 1.50 1.70} {
+        lappend names [file rootname [file tail [lindex [logicpower::liberty ss -40 $vdd] 0]]]
+    }
+    set names
+} -result {sky130_fd_sc_hd__ss_n40C_1v28 sky130_fd_sc_hd__ss_n40C_1v40 sky130_fd_sc_hd__ss_n40C_1v44 sky130_fd_sc_hd__ss_n40C_1v76}
 
 test logicpower-liberty-unknown {a process with no Liberty fails} -body {
-    logicpower::liberty sf 27
-} -returnCodes error -result {no sky130hd Liberty for process "sf"}
+    logicpower::liberty xf 27 1.8
+} -returnCodes error -result {no sky130hd Liberty for process "xf"}
+
+test logicpower-liberty-garbled {a temperature or supply that is not a number fails} -body {
+    list [catch {logicpower::liberty tt 27C 1.8} first] $first [catch {logicpower::liberty sf 27 {}} second] $second
+} -result {1 {temperature "27C" is not a number} 1 {supply "" is not a number}}
 
 test logicpower-bad-rate {a ring rate that is not positive fails} -body {
-    logicpower::current $support::root [support::path power_bad] tt 27 43e6 0
+    logicpower::current $support::root [support::path power_bad] tt 27 1.8 43e6 0
 } -returnCodes error -result {ring rate "0" is not a positive number}
 
 # The ring clocks carry most of the current, so halving both rates nearly halves it.
 # One fast ring and one slow ring in both orders must give the same figure.
 test logicpower-rates {the ring-rate part of the current follows the rates, and the sides are symmetric} -body {
-    set full [dict get [logicpower::current $support::root [support::path power_full] tt 27 60e6 40e6] idd_logic_ua]
-    set swapped [dict get [logicpower::current $support::root [support::path power_swapped] tt 27 40e6 60e6] idd_logic_ua]
-    set half [dict get [logicpower::current $support::root [support::path power_half] tt 27 30e6 20e6] idd_logic_ua]
-    set quarter [dict get [logicpower::current $support::root [support::path power_quarter] tt 27 15e6 10e6] idd_logic_ua]
+    set full [dict get [logicpower::current $support::root [support::path power_full] tt 27 1.8 60e6 40e6] idd_logic_ua]
+    set swapped [dict get [logicpower::current $support::root [support::path power_swapped] tt 27 1.8 40e6 60e6] idd_logic_ua]
+    set half [dict get [logicpower::current $support::root [support::path power_half] tt 27 1.8 30e6 20e6] idd_logic_ua]
+    set quarter [dict get [logicpower::current $support::root [support::path power_quarter] tt 27 1.8 15e6 10e6] idd_logic_ua]
     # The sample-clock domain draws a constant share, so the steps are compared, not the totals.
     # The RTL read 44.9, 29.7 and 20.7 uA, so a rate taken twice or half as fast leaves the window.
     set ratio [expr {($full - $half) / ($half - $quarter)}]

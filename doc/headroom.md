@@ -15,6 +15,10 @@ The transconductor lives in a narrow window at 1.62 V. At the top, each pfet_01v
 
 Each name ends in `_mfs`, `_m6db`, `_zero`, `_p6db` or `_pfs`. For the sink of ring P at +FS the bench also sweeps the rail and prints `sinkp_knee_pfs`, the rail voltage at which the sink's current falls 1% under the straight line through its current at the running rail and 0.1 V above, and `sinkp_margin_pfs`, the rail less that knee. The model's vdsat is no guide for the native sink, because it reads about half a volt where the current bends near 0.2 V. The diode sets the drain of its input device, so a diode's margin is the same number as that device's margin. The bench also prints the tail current and the bias current (core and start-up leg) at zero input, and the change of the INN drain current at +FS as a percentage of its zero-input value. The VDSsat values come from `@m.xgm.xmtp.msky130_fd_pr__pfet_01v8[vdsat]` style probes, which work on the schematic netlists.
 
+## Row
+
+The bench folds every margin above into one figure, `min_margin_mv`: the smallest of the tail, input and diode margins over the five sweep points and of `sinkp_margin_pfs`, in mV. It also prints the line `smallest margin: NAME`, which names the margin that set it (for example `tailn` or `sinkp_pfs`). The project row `headroom_margin` in `signoff/trovco.toml` holds it to at least 50 mV at every corner, so a change that pushes any of these devices toward triode fails CI instead of waiting for the next look at this page.
+
 ## Results
 
 Ring mirror native, ring drawn, run with `signoff sim signoff/trovco.toml headroom --corner tt,ss_cold,ff_hot` on 2026-12-22 (schematic netlists, since the bench holds no ring). The crossings are in `doc/crossings.md`.
@@ -34,8 +38,10 @@ Ring mirror native, ring drawn, run with `signoff sim signoff/trovco.toml headro
 | tailp_margin_zero | 0.497 | 0.268 | 0.712 |
 | inp_margin_zero | 0.578 | 0.710 | 0.384 |
 | diodep_vgs_zero | 0.313 | 0.337 | 0.307 |
+| min_margin_mv (mV) | 394.7 | 203.0 | 269.0 |
+| smallest margin | sinkp_pfs | tailn | inn |
 
-The circuit is symmetric, so -FS gives the same numbers with P and N swapped, and the -6 dBFS peaks lie between zero and full scale. Every margin is positive at every point. The tightest over the corners and crossings are the input device at fs_hot and +FS (0.135 V), the sink at ff and 125 C with low passives (0.121 V) and the tail at sf_cold and +FS (0.143 V).
+The last two lines come from `signoff sim signoff/trovco.toml headroom --corner tt,ss_cold,ff_hot -j 2` on 2026-12-23, whose other figures matched the table to the digits shown. At ss_cold the smallest margin is a tail at full scale, and at ff_hot an input device at full scale. MTP at +FS and MTN at -FS read the same to six digits, as do MIN at +FS and MIP at -FS, so the name printed is whichever of the pair the simulator put a hair lower. The circuit is symmetric, so -FS gives the same numbers with P and N swapped, and the -6 dBFS peaks lie between zero and full scale. Every margin is positive at every point. The tightest over the corners and crossings are the input device at fs_hot and +FS (0.135 V), the sink at ff and 125 C with low passives (0.121 V) and the tail at sf_cold and +FS (0.143 V).
 
 ## Notes
 

@@ -20,17 +20,22 @@ The noise is white. Its one-sided density is S = (e_gm^2 + e_ring^2) / 19980 Hz,
 
 ## Parameters
 
-The command bench `model` (`benches/model.tcl`) makes every parameter at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes them to `model_params.txt` in its run folder and runs the model in Icarus. The block curves are made in `model/curves.tcl`, which the agreement bench uses too.
+The command bench `model` (`benches/model.tcl`) makes every parameter at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes them to `model_params.txt` in its run folder, builds the model with the logic into a binary with Verilator (`--binary --timing`, one build job, no `-march=native`) and runs it. The block curves are made in `model/curves.tcl`, which the agreement bench uses too.
 
 | Parameter | Deck | How |
 |---|---|---|
-| G_P, G_N | `benches/model_gm.sp` | bias, input switches, transconductor and both `ring_mirror`s, bottom rails held at VDD - 0.8 V, 1 kOhm on each input, DC sweep of the differential input from -0.3 to 0.3 V in 1 mV steps |
+| G_P, G_N | `benches/model_gm.sp` | bias, input switches, transconductor and both `ring_mirror`s, 1 kOhm on each input, DC sweep of the differential input from -0.3 to 0.3 V in 1 mV steps |
 | e_gm | `benches/model_gm.sp` | `.noise` of the same circuit from 20 Hz to 20 kHz, on the default solver because KLU breaks `.noise` |
-| F | `benches/model_ring.sp` | the extracted `ring` with its readout and a clocked CLKS, fed from an ideal current at nine evenly spaced points from the lowest to the highest current of either side over the input range, each run to 1.09 us and read over one sample period from 0.35 us |
-| e_ring | `scripts/ringnoise.tcl` | the impulse-sensitivity estimate of the noise bench at the rest current, with its coarse pulse grid, referred to the input through the slope of F at the rest current and the differential gain of G |
+| F | `benches/model_ring.sp` | the extracted `ring` with its readout and a clocked CLKS, fed from an ideal current at seven evenly spaced points from the lowest to the highest current of either side over the input range |
+| Ring voltage | `benches/model_ring.sp` | VDD less the mean of the ring's bottom rail over each point's window, taken between the points at the rest current |
+| e_ring | `scripts/ringnoise.tcl` | the impulse-sensitivity estimate of the noise bench at the rest current, on a coarser pulse grid (48 points a cycle, every 12th pulsed, one either side of each PH0 edge), referred to the input through the slope of F at the rest current and the differential gain of G |
 | Rest frequencies | | F at G_P(0) and G_N(0) |
 
-The input range is 1.2 times the tone's amplitude (plus and minus 120 mV) in the `model` bench, so the fit spends its terms on the currents that the tone reaches, and full scale in the `agreement` bench. A ring point's frequency is the phase advance over exactly one sample period divided by that period, with the phase interpolated between the rising zero crossings of PH0 - PH1 (`sndr::mean_frequency`). Over a whole sample period the samplers' changing load averages out. Both rings use the one ring table, so the model has no mismatch between the sides, and the noise figures are estimates for the reasons given in `doc/ring.md`.
+The mirror sinks' drains are held at VDD less the ring's own voltage at the rest current, 1.00 V at tt and 1.02 V at ss_cold. The diode currents that G takes do not depend on where the sinks' drains sit, so a first sweep with them at mid-supply places the ring points, and the final sweep and `.noise` run with the ring's voltage. The bench stops if the two sweeps differ by more than 1 nA anywhere, which would mean that a sink had left saturation. The noise bench holds its rails the same way, with the ring's voltage from its own two ring runs at the rest current.
+
+The input range is 1.2 times the tone's amplitude (plus and minus 120 mV) in the `model` bench, so the fit spends its terms on the currents that the tone reaches, and full scale in the `agreement` bench. Each ring point is its own transient from the operating point, on the trapezoidal rule with steps of at most 0.1 ns. The ring settles within 0.25 us of its start, and its frequency is read over four sample periods from 0.3 us, as the phase advance over that window divided by its length, with the phase interpolated between the rising zero crossings of PH0 - PH1 (`sndr::mean_frequency`). Over whole sample periods the samplers' changing load averages out, and over four of them the kick that the samplers give the ring at a moving phase averages down too. Shorter windows, coarser steps, gear and a staircase of currents in one run were all tried and dropped (`doc/failures/model-ring-points.md`). Both rings use the one ring table, so the model has no mismatch between the sides, and the noise figures are estimates for the reasons given in `doc/ring.md`.
+
+The Verilator build gives exactly the Icarus results. On the parameter file of a tt run of 2026-12-23, both wrote the same 131072 samples (`cmp` of the two output files), and the run took 8.5 CPU seconds in Verilator against 77 in Icarus, with about 13 CPU seconds to build.
 
 ## SNDR
 
@@ -41,44 +46,29 @@ The bench runs a -6 dBFS tone (100 mV peak differential) at 1 kHz, which falls o
 | `sndr_db`, `snr_db`, `thd_db` | tone against noise and distortion, noise alone, and harmonics 2 to 9 against the tone |
 | `gain_counts_per_mv` | tone amplitude in counts a sample over 100 mV |
 | `offset_counts` | mean of OUT |
+| `static_thd_db` | THD of the model's own static curve F(G_P(v)) - F(G_N(v)) for the same tone, without noise or sampling |
 | `rest_p_mhz`, `rest_n_mhz` | F at zero input, each side |
 | `rest_current_ua` | mirror current at zero input |
 | `ring_low_ua`, `ring_high_ua` | range of the ring points |
 | `ring_slope_khz_per_ua` | slope of F at the rest current |
-| `fit_residual_khz` | largest distance of a ring point from the fitted F |
+| `fit_residual_khz`, `fit_rms_khz` | worst and rms distance of the ring points from the fitted F |
+| `vring_v` | ring voltage at the rest current, where the sinks' drains are held |
 | `irn_uvrms`, `ring_uvrms`, `noise_uvrms` | e_gm, e_ring and the total that the model uses |
+| `cpu_s` | CPU seconds of the bench and every simulation it ran |
 
-## Results
+## Linearity on transistors
 
-The figures come from `signoff sim build/work/model.toml model --corner CORNER` on 2026-12-22, a copy of `signoff/trovco.toml` with the `model` bench added, with the ring extracted from its layout (capacitance only) and every other block from its schematic. CPU time is that of the whole bench, from `/usr/bin/time` around `signoff sim`, on a machine running other simulations.
+The model's THD is the sum of the pair's compression and the bend of F, and the two partly cancel, so it is only as good as the ring points. `make linearity` checks it against the transistors. The print-only bench `linearity` (`benches/linearity.tcl`, in `benches/linearity.toml`, which includes `signoff/trovco.toml`) runs the channel netlist without its logic (`benches/linearity.sp`: bias, switches, transconductor, both extracted rings and both readouts with a clocked CLKS, 1 kOhm on each input) at nine differential inputs from -200 to 200 mV in 50 mV steps at 0.3 V common mode. Each input is its own transient from the operating point on the trapezoidal rule with steps of at most 0.1 ns, and each ring's frequency is read over four sample periods from 0.4 us from the interpolated zero crossings of PH0 - PH1. A least-squares polynomial of degree 5 through the nine frequency differences fP - fN is the static curve, and the harmonics of a 100 mV peak tone through it give `hd3_db` and `thd_db` (harmonics 2 to 9, as in the model). The bench also prints each level's frequencies, the gain at zero, and the fit's rms and worst residual.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `sndr_db` | 71.37 | 65.57 | 75.07 |
-| `snr_db` | 78.63 | 79.09 | 78.71 |
-| `thd_db` | -72.27 | -65.76 | -77.52 |
-| `gain_counts_per_mv` | 0.5602 | 0.5999 | 0.4645 |
-| `rest_p_mhz`, `rest_n_mhz` | 43.02 | 33.81 | 53.11 |
-| `rest_current_ua` | 99.24 | 70.66 | 146.64 |
-| `ring_low_ua` to `ring_high_ua` | 82.4 to 116.0 | 55.7 to 85.6 | 127.8 to 165.5 |
-| `ring_slope_khz_per_ua` | 286.8 | 342.9 | 213.9 |
-| `fit_residual_khz` | 8.34 | 12.89 | 7.55 |
-| `irn_uvrms` | 6.17 | 6.18 | 6.18 |
-| `ring_uvrms` (estimate) | 4.79 | 4.10 | 3.71 |
-| `noise_uvrms` | 7.82 | 7.42 | 7.21 |
-| CPU of the bench | 4.7 min | 5.3 min | 5.0 min |
+`scripts/linearity_sweep.tcl` runs that bench and the `model` bench at each corner of `LINEARITY_CORNERS` (tt, ss_cold and ff_hot by default) through `signoff sim`, two runs at a time, with the output under `build/linearity/`. It prints one table row a corner and fails if the model's THD and the sweep's differ by more than 3 dB at any corner. The bench `linearity_fine` of the same configuration runs the sweep at 0.05 ns steps, to show that 0.1 ns has converged. It costs about 30 CPU minutes at a corner and has not been run yet. What stands for it is a single ring at tt, which at 0.1 ns read 1 kHz above a run at 0.05 ns and held its frequency over four sample periods within 0.3 kHz, and the sweep's own fit, whose residuals stay near 0.1 kHz.
 
-The bench takes about 2 CPU minutes for the nine ring points, 2.5 for the phase-noise estimate, 1.1 for the model in Icarus and a few seconds for the FFT. The gain at tt agrees with the levels bench on transistors (about 0.56 counts per mV). The sndr row (at least 56 dB) is met at all three corners. The stretch row (66 dB at tt) is met at tt.
-
-SNR is set by the input-referred noise, about 79 dB for 7.5 uVrms against the tone's 70.7 mVrms, and the quantisation noise lies below it. SNDR is set by the third harmonic, while the second lies more than 100 dB down because the sides are alike. The third harmonic is the sum of the pair's own compression and the bend of F, and it hangs on the cubic term of the fit, which the ring points fix only to within their scatter of 7 to 13 kHz. Part of that scatter is a slow settling, since at 100 uA and tt the frequency read over one sample period still rises by about 1 kHz every 100 ns after 0.35 us. An earlier version of the bench placed the points symmetrically about the rest current out to the full-scale swing of the wider side, and read THD of -71.1, -99.2 and -81.2 dB and SNDR of 70.4, 78.8 and 76.7 dB at tt, ss_cold and ff_hot on the same day. The third harmonic is therefore known only to within about 15 dB, but every fit tried stays above 56 dB. A closer figure needs ring points that settle longer, or more of them.
-
-The ring share of the noise is the noise bench's estimate with the same coarse pulse grid, and it scatters between runs. The noise bench at tt read 2.10 uVrms on the same day (`signoff sim signoff/trovco.toml noise --corner tt`), and this bench 4.70 to 4.79 uVrms, for the same rest current and a slope within 2%. The idle period that the estimate is handed differs slightly between the two benches, and that alone moves its pulse times against the simulator's time steps. Either figure changes SNDR by less than 0.3 dB.
+RESULTS_PLACEHOLDER
 
 ## SNDR against input level
 
 `make sndr-levels` runs the same bench with `-levels -80,-60,-40,-20,-10,-6,-3,-1,0` as the print-only bench `model_levels` of `model/levels.toml`, which includes `signoff/trovco.toml` and adds that one bench with a 60-minute limit. `scripts/sndr_levels.tcl` runs it through `signoff sim` at each corner of `SNDR_CORNERS` in turn (tt, ss_cold, ff_hot by default) with its output under `build/sndr_levels/`, and prints each corner's table. The bench makes one set of block curves for the largest level and then runs the model once a level from those curves, with the same seed, record and band as the `model` bench. Without `-levels` the bench is unchanged.
 
-A level of L dBFS is a tone of 200 mV x 10^(L/20) peak. The sweep's -6 dBFS tone is therefore 100.2 mV, while the `model` bench's own tone is exactly half full scale (100 mV, -6.02 dBFS). The ring points of the sweep span 1.2 times full scale (plus and minus 240 mV), twice the span of the `model` bench, so the fit and with it the third harmonic at -6 dBFS differ from that bench's run within the scatter described above.
+A level of L dBFS is a tone of 200 mV x 10^(L/20) peak. The sweep's -6 dBFS tone is therefore 100.2 mV, while the `model` bench's own tone is exactly half full scale (100 mV, -6.02 dBFS). The ring points of the sweep span 1.2 times full scale (plus and minus 240 mV), twice the span of the `model` bench, so the fit and with it the third harmonic at -6 dBFS can differ slightly from that bench's run.
 
 The bench writes `levels.txt` in its run folder, one row a level, and prints it with the peak SNDR and the dynamic range under it.
 
@@ -90,7 +80,7 @@ The bench writes `levels.txt` in its run folder, one row a level, and prints it 
 
 The dynamic range is the level at which SNDR falls to 0 dB, found on a least-squares line through the levels at or below -40 dBFS (`sndr::dynamic_range`). Down there the noise sets SNDR, so the sweep needs two levels at or below -40 dBFS and a line that rises by 0.5 to 1.5 dB a dB, and the bench fails otherwise. Below about -40 dBFS the harmonics lie under the noise, so THD there measures the noise in the harmonics' bins. `make datasheet-plots` draws `doc/sndr_levels.png` from the tables of the last sweep, and fails if a corner's table is missing or its levels differ from those of tt.
 
-At each corner a sweep costs about 5.5 CPU minutes of block curves and 1.5 CPU minutes a level for the model in Icarus and its FFT. The runs of 2026-12-22 and 23 took 54 CPU minutes for the three corners, from `/usr/bin/time` around `make sndr-levels SNDR_CORNERS=CORNER`, two corners at a time on a machine running other simulations.
+The figures below come from the bench as it was before the ring points moved to four sample periods and the model to Verilator, and have not been run again. Then a sweep cost about 5.5 CPU minutes of block curves and 1.5 CPU minutes a level for the model in Icarus and its FFT at each corner. The runs of 2026-12-22 and 23 took 54 CPU minutes for the three corners, from `/usr/bin/time` around `make sndr-levels SNDR_CORNERS=CORNER`, two corners at a time on a machine running other simulations.
 
 | Corner | CPU | Wall |
 |---|---|---|
@@ -109,11 +99,11 @@ The `agreement` bench (`benches/agreement.tcl`) runs the levels deck (`benches/l
 | tt | -89.75, -44.75, 0.00, 44.75, 89.75 | -89.78, -44.80, -0.02, 44.80, 89.80 | 112.19 | 0.042 |
 | ss_cold | | | 119.69 | 0.339 |
 
-Both runs are from `signoff sim build/work/model.toml agreement --corner CORNER` on 2026-12-22, and took 7.9 and 7.4 CPU minutes. The ss_cold run placed its ring points symmetrically about the rest current, as the earlier `model` bench did. The ff_hot corner was not run. The transistor means hold four samples a level, so they carry up to half a count of quantisation error.
+Both runs are from `signoff sim build/work/model.toml agreement --corner CORNER` on 2026-12-22, and took 7.9 and 7.4 CPU minutes. The ss_cold run placed its ring points symmetrically about the rest current, as the earlier `model` bench did. The ff_hot corner was not run. The transistor means hold four samples a level, so they carry up to half a count of quantisation error. These runs predate the ring points over four sample periods, which the agreement bench now takes too (seven runs of 2.3 us in place of nine of 1.1 us), and have not been run again.
 
 ## Planted fault
 
-`tests/faults/gm_tail_width.patch` gives the INN side's tail MTN a width of 20 um in place of 200 um, so the two sides rest far apart and the even harmonics stop cancelling. It was applied to a copy of the tree, the netlists were rebuilt with `make netlists`, and the same `model` bench was run at each corner.
+`tests/faults/gm_tail_width.patch` gives the INN side's tail MTN a width of 20 um in place of 200 um, so the two sides rest far apart and the even harmonics stop cancelling. It was applied to a copy of the tree, the netlists were rebuilt with `make netlists`, and the `model` bench as it was on 2026-12-22 was run at each corner. The fault has not been run on the present bench.
 
 | Corner | `sndr_db` | `thd_db` | `snr_db` | `irn_uvrms` |
 |---|---|---|---|---|
@@ -125,4 +115,4 @@ Two other slips were run first and dropped. A degeneration resistor of 2.05 um i
 
 ## Limits of the model
 
-The model has no mismatch, because both sides use the one ring table and the DC sweep has none. It leaves out the samplers' aperture, offset and kickback, the level shifter's delay (within the alignment budget of `doc/logic.md`), the supply and the input's source impedance above 1 kOhm. The mirror's bottom rail is held at VDD - 0.8 V in the DC sweep, which sets only the sink and not the diode current that the ring points take. Its noise is white, with the band power of the flicker and thermal noise together.
+The model has no mismatch, because both sides use the one ring table and the DC sweep has none. It leaves out the samplers' aperture, offset and kickback, the level shifter's delay (within the alignment budget of `doc/logic.md`), the supply and the input's source impedance above 1 kOhm. The sinks' drains are held at the ring's voltage at the rest current in the DC sweep and `.noise`, so the sinks' noise and output resistance away from rest are those of the rest point. The diode current that the ring points take does not depend on them. Its noise is white, with the band power of the flicker and thermal noise together.
