@@ -11,7 +11,7 @@ rsp srcp inp 1k
 rsn srcn inn 1k
 
 * Samplers unclocked, test mode off. Held in reset, a sampler shows the rings only its
-* tail, its two input pairs and the cross NMOS on the NMOS pair's drains, so the channel
+* tail, its two input pairs and the resets of the NMOS pair's drains, so the channel
 * here has samplers of those devices alone (channel_idle, written by benches/supply.tcl).
 vclk clks 0 0
 vtest test 0 0

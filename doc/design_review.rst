@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, again for three more cases (11 to 13), and once more after the whole channel first converted at typical (14 to 18). The table keeps each finding with its failing case, how severe it was, the fix now in the design, and the test or run that covers it. Where the covering part is not built yet, the table says which part will carry it, and ``signoff/pending`` lists it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, again for three more cases (11 to 13), and once more after the whole channel first converted at typical (14 to 18). The plan for a lighter readout and a sign-off on two cores was reviewed the same way before that work began (19 and 20), and cases 21 to 24 came up while that work was done. The table keeps each finding with its failing case, how severe it was, the fix now in the design, and the test or run that covers it. Where the covering run has not been made yet, the table says so, and a row or part that is not met stands in ``signoff/pending``. The figures of the rows named here are in ``doc/datasheet.md``.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A pfet_01v8 input pair has \|Vt\| of about 1.17 V at ss_cold, so at 1.62 V and +FS both tails fall into triode, steering doubles and HD3 reaches about -50 dB.
      - High
      - pfet_01v8_lvt pair with its n-wells on VDD, 1600/2 um, under 200/10 um pfet_01v8 tails.
-     - ``benches/headroom.sp`` (``make headroom``) prints VSD - VDSsat of every tail and input device at -FS, -6 dBFS, 0, +6 dBFS and +FS. Results at tt, ss_cold, ff_hot and ff_hot at 1.62 V are in ``doc/headroom.md``; the tightest top margin is 0.20 V (ss_cold, +FS). The SNDR row at ss_cold comes with the model.
+     - ``benches/headroom.sp`` (``make headroom``) prints VSD - VDSsat of every tail and input device at -FS, -6 dBFS, 0, +6 dBFS and +FS (``doc/headroom.md``, and the ten crossings in ``doc/crossings.md``). The project row ``headroom_margin`` holds the smallest of them to at least 50 mV at every corner, and ``sndr`` at ss_cold covers the distortion.
    * - 2
      - A ring fed straight from an lvt pair's drain needs its drain below about 0.5 V at ff_hot and +FS, which two thresholds of ring cannot give.
      - High
-     - Each drain feeds an nfet_01v8_lvt diode; its 1:1 sink starves the ring, which hangs from VDD.
-     - ``doc/headroom.md`` (diode VGS and the input device's margin, 47 mV at ff_hot, 1.62 V, +FS), ``supply_current`` at tt, ``input_noise`` at every corner.
+     - Each drain feeds a mirror diode whose 1:1 sink starves the ring, which hangs from VDD. The mirror is native thick-oxide NMOS, since an nfet_01v8_lvt diode left too little at the crossings (case 16).
+     - ``headroom_margin`` at every corner, where an input device's margin is its diode's, the headroom bench at the ten crossings (``doc/crossings.md``), ``supply_current`` at tt and ``input_noise`` at every corner.
    * - 3
      - The outer devices of a cascode stage set no current, so the drawn ring held no starving device.
      - Medium
      - The ring's starving device is the mirror sink, and the block ``ring`` holds mirror and seven stages.
-     - The ring bench prints the sink current (``isink_ua``). LVS of the drawn ring comes with the layout.
+     - The ring bench prints the sink current (``isink_ua``). LVS of the drawn ring in ``signoff/ring.toml`` holds the mirror, and the planted fault ``ring_feedback_wrong_phase`` must fail it.
    * - 4
      - The frequency plan was 3 to 5 times too low, so 6-bit counters wrapped.
      - High
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The current budget left out the level shifters at the ring rate and the logic.
      - Medium
      - Both lines are in the budget.
-     - ``levels.idd_ua`` holds the analog part, level shifters included. The logic's current from the flow's power report is not added yet (see case 12).
+     - ``supply_current`` at tt, whose ``levels.idd_ua`` holds the analog part, level shifters included, and the logic's current (case 12).
    * - 10
      - A regular-threshold PMOS sampler input is off above about 0.30 V at 1.62 V, while adjacent phases cross mid-swing near VDD.
      - High
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The supply-current row takes the analog current alone, while the counters share the supply and 20 uA for them is doubtful.
      - Medium
      - ``levels.idd_ua`` adds the synthesised logic's current at the ring rates of the same run. The counters' upper bits run on gated ring clocks and the ring clocks have no CTS tree (``doc/logic.md``).
-     - ``supply_current``: 471.4 uA at tt with the synthesised logic (40.5 uA). The routed netlist with its SPEF draws 50.4 uA at the same rates, 481.3 uA in all (``doc/flow.md``).
+     - ``supply_current`` at tt. ``doc/flow.md`` gives the routed netlist's current with its SPEF beside the synthesised one at the same ring rates.
    * - 13
      - The start-up bench stopped once both rings ran, before the bias was shown to settle, so a bias that stuck after the start-up leg let go would pass.
      - Medium
@@ -95,10 +95,40 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 17
      - The whole-channel decks locked the two rings through the simulator's time grid, so 0.1% and 0.5% of full scale read 1 and 17 counts over 36 samples instead of 4.4 and 22.2, hiding offsets, mismatch and small inputs.
      - High
-     - Every whole-channel deck, and the zero-input runs of the supply bench, take steps of at most 0.2 ns at the default ``reltol``, with ``xtrtol=7`` where bridges force trtol (``doc/failures/rings-locked-by-the-simulator.md``).
-     - The project rows ``small_input`` (0.1% and 0.5%, every corner) and ``small_input_mismatch`` (zero input, two mismatch samples, every corner), which compare the channel's count with a converged run of the rings alone.
+     - The small-input decks and the zero-input runs of the supply bench take steps of at most 0.2 ns at the default ``reltol``, with ``xtrtol=7`` where bridges force trtol (``doc/failures/rings-locked-by-the-simulator.md``). Decks whose figures do not hang on the rings' relative phase take the loosest steps that keep those figures within a tenth of their row's margin.
+     - The project rows ``small_input`` (0.1% and 0.5%, every corner) and ``small_input_mismatch`` (zero input, two mismatch samples, every corner), which compare the rings' frequency difference inside the channel deck with a converged reference run (case 20).
    * - 18
      - A levels run whose sample clock had 1 ns edges through 2 kOhm stopped with a time reversal in the Icarus shim, because d_cosim cut an analog step back to the logic's time and a rejected step then fed the logic an event from its past.
      - Medium
      - The d_cosim output delay is 1 ns, so the logic's outputs land inside the step that ngspice is taking (``doc/failures/cosim-time-reversal.md``).
-     - The project row ``dc_levels_slow_clock`` (levels at tt with 1 ns clock edges through 2 kOhm).
+     - The project row ``dc_levels_slow_clock``, two levels of three samples at tt on the short deck ``benches/slowclock.sp`` with 1 ns clock edges through 2 kOhm.
+   * - 19
+     - The two-core sign-off could not be reached with the levers first planned. The 0.2 ns steps fix the time points, so only the cost of a point can fall, and the samplers take three quarters of it. Four whole-channel benches within 65 CPU minutes would need samplers of at most 10 devices, the supply bench already held its samplers as their 9 input devices, and the model's ring-noise share took 2.5 minutes a run. The levers summed to about 220 CPU minutes, about 110 minutes on 2 cores.
+     - High
+     - A sampler of 21 devices, timed on a slice of the channel deck before the benches changed (``doc/failures/ci-cpu-time.md``). The levels, agreement and ramp decks take 0.4 ns steps, where every figure stays within a tenth of its row's margin of the 0.2 ns run, and only the small-input decks keep 0.2 ns. The supply bench keeps its idle samplers and reads 8 periods from 0.15 us, the simulated ring joins each mirror device's fingers (``make extract``), and the model's ring-noise share takes a coarser pulse grid. The aim is 120 CPU minutes for a whole ``.ci/run``, 150 with the next two modes.
+     - The CPU minutes of a whole clean-clone ``.ci/run``, measured around the run, with each bench's share in ``doc/runtime.md``. Until the aim is met, ``ci_cpu_time`` stays in ``signoff/pending``.
+   * - 20
+     - A small-input reference of the rings alone draws other mismatch values than the channel deck, because a sample draws by device order, and it leaves out the transconductor, whose offset sets most of the zero-input difference (1 mV is 80.7 kHz, 19.9 counts over 36 samples). One supply sample at tt rests 54 kHz apart, 13.3 counts, so a correct circuit would fail the 2-count tolerance.
+     - High
+     - The reference is the channel netlist without its logic, in the same instance order, at converged tolerances, and both runs are read from interpolated crossings over the same three sample periods (``benches/smallinput.tcl``).
+     - ``small_input_mismatch`` at every corner with two samples, and ``small_input`` at every corner, with ``scripts/drift.tcl`` and ``tests/scripts/drift.test``.
+   * - 21
+     - The supply row is judged with the samplers held in reset, where each shows the rings only its input devices. A clocked sampler kicks its phases once a sample by an amount that scales with VDD, which the row cannot see.
+     - Medium
+     - The idle view stays, because clocking the samplers would cost the supply bench its whole saving. The row's figure is compared once with clocked samplers.
+     - One run of the supply bench with clocked samplers at tt on two mismatch samples, against the row's own run, to be recorded in ``doc/readout.md``. It has not been run yet.
+   * - 22
+     - The model's third harmonic is the sum of the pair's compression and the ring's bend, which partly cancel. The ring points scattered by 7 to 13 kHz about their fit, so the printed SNDR was good to about 6 dB.
+     - Medium
+     - Each ring point is its own run from the operating point at 0.1 ns steps, read over four sample periods (``doc/failures/model-ring-points.md``). A converged DC sweep of transconductor and rings on transistors gives the static third harmonic at -6 dBFS, which the model's THD must match within 3 dB at every corner.
+     - ``make linearity`` at tt, ss_cold and ff_hot against the model's THD, recorded in ``doc/model.md``, and ``sndr`` at every corner.
+   * - 23
+     - Three readers of ngspice logs kept three rules, so ``timestep too small`` voided a supply run but not a noise, model or agreement run, which could then print figures from a run that ngspice gave up on. The levels bench also stopped at any fs or sf corner, because the logic's power had no Liberty for a mixed process.
+     - High
+     - One reader with one rule, ``figures::voiding_line`` in ``scripts/figures.tcl`` (``doc/failures/log-readers-three-rules.md``), and the nearest Liberty for fs and sf corners in ``scripts/logicpower.tcl`` (``doc/failures/logic-liberty-mixed-process.md``).
+     - ``tests/scripts/figures.test`` and ``tests/scripts/logicpower.test`` (``make test``), and the levels runs at the ten crossings, which finished at every sf and fs crossing (``doc/crossings.md``).
+   * - 24
+     - On a busy machine the testmode deck passed its time limit at two corners and the clean-clone run failed. A bench's ``minutes`` is wall time, and the same deck runs several times slower when the machine is loaded.
+     - Medium
+     - Every bench's ``minutes`` is at least eight times a quiet run, and the CPU cost itself is kept down (``doc/runtime.md``).
+     - The whole ``signoff run`` of both configurations, where a time-out fails its row.

@@ -4,8 +4,8 @@ namespace eval ::idleview {
     namespace export sampler readout channel
 
     # Devices that an unclocked sampler shows its inputs: the tail, both input
-    # pairs, and the cross NMOS that hold the NMOS pair's drains
-    variable kept {XMT XMIP XMIN XMNP XMNN XMPIP XMPIN CT CDP CDN}
+    # pairs and the resets of the NMOS pair's drains
+    variable kept {XMT XMIP XMIN XMRDP XMRDN XMPIP XMPIN CT CDP CDN}
 
     # With CLK low the sense nodes are reset to VDD, and AP and AN are cleared to CLK
     variable held {CLK VSS XP VDD XN VDD AP VSS AN VSS}

@@ -14,8 +14,8 @@ test idleview-sampler {only the devices that the inputs see, clock low} -body {
 XMT TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=1 m=1
 XMIP DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
 XMIN DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
-XMNP VDD VDD DP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-XMNN VDD VDD DN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
+XMRDP DP VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XMRDN DN VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMPIP VSS INP VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1
 XMPIN VSS INN VSS VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1
 CT TAIL VSS 1f m=1

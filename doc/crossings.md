@@ -15,7 +15,7 @@ The three sign-off corners pair slow transistors with cold and high-resistance p
 | tt_rclow | tt | 27 C | 1.8 V | low |
 | tt_rchigh | tt | 27 C | 1.8 V | high |
 
-Every figure below comes from `make crossings JOBS=4` on 2026-12-22, with the native ring mirror and the drawn ring (extracted, capacitance only) in every bench that holds the ring. The bench logs are in `build/crossings/`.
+The headroom, ring, sampler, start-up and noise figures below come from `make crossings JOBS=4` on 2026-12-22, with the native ring mirror and the drawn ring (extracted, capacitance only) in every bench that holds the ring, and with the readout's earlier 33-device sampler. The bench logs are in `build/crossings/`. The supply current was taken later with the 21-device sampler, by its own command.
 
 ## Transconductor and mirrors
 
@@ -110,6 +110,33 @@ The start-up row (at most 10 us) holds at every crossing. The tails, not the rin
 
 The noise row (at most 10 uVrms) holds at every crossing, and so does the stretch row with the ring estimate added. The ring estimate is largest at sf_cold (5.60 uVrms) and the transconductor's own noise at ff and 125 C with high-resistance passives (7.57 uVrms). We have not traced either to a device yet.
 
+## Supply current
+
+`benches/levels.sp`, the whole channel with its logic over five DC levels, with the logic's current added by its post from the synthesised netlist at the ring rates of the same run (`doc/flow.md`). `make crossings` does not run it, so it was run on its own on 2026-12-23, on the circuit of commit 31681c7 with its 21-device sampler:
+
+```
+signoff sim signoff/crossings/trovco_crossings.toml levels --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 2 --out build/d_crossings/levels
+```
+
+The command exits 1, because it judges `supply_current`, which is set at tt only, at these corners too, but it printed every run's figures, and each run's `post.log` holds them. The ten runs took 15.5 minutes of wall time and 30.8 CPU minutes in all, measured with `time` around the command on a machine running other simulations. Each transient took 2.4 to 3.6 CPU minutes.
+
+| Crossing | Process, supply, temperature, passives | Analog, `idd_analog_ua` | Logic, `idd_logic_ua` | Total, `idd_ua` | Ring rates P, N |
+|---|---|---|---|---|---|
+| ss_cold_nom | ss, 1.62 V, -40 C, typical | 349.8 uA | 32.23 uA | 382.0 uA | 38.09, 37.04 MHz |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 625.1 uA | 47.04 uA | 672.1 uA | 52.58, 51.88 MHz |
+| sf_cold | sf, 1.62 V, -40 C, typical | 334.9 uA | 35.43 uA | 370.3 uA | 36.25, 35.18 MHz |
+| fs_cold | fs, 1.62 V, -40 C, typical | 358.2 uA | 37.78 uA | 396.0 uA | 40.06, 38.93 MHz |
+| sf_hot | sf, 1.62 V, 125 C, typical | 520.8 uA | 44.36 uA | 565.1 uA | 47.51, 46.85 MHz |
+| fs_hot | fs, 1.62 V, 125 C, typical | 531.0 uA | 43.77 uA | 574.8 uA | 44.83, 44.18 MHz |
+| ss_cold_rclow | ss, 1.62 V, -40 C, low | 415.4 uA | 34.70 uA | 450.1 uA | 43.25, 42.06 MHz |
+| ff_hot_rchigh | ff, 1.62 V, 125 C, high | 458.7 uA | 41.80 uA | 500.5 uA | 43.22, 42.59 MHz |
+| tt_rclow | tt, 1.8 V, 27 C, low | 517.0 uA | 43.55 uA | 560.6 uA | 49.40, 48.41 MHz |
+| tt_rchigh | tt, 1.8 V, 27 C, high | 371.6 uA | 38.24 uA | 409.9 uA | 39.28, 38.45 MHz |
+
+The specification sets its 500 uA at tt and 1.8 V only, so none of these figures is judged. Five crossings draw more than that, the three at 125 C with typical or low passives, ff_hot_rchigh by 0.5 uA, and tt_rclow, where typical transistors at 1.8 V with low-resistance passives read 560.6 uA. The bias current follows its res_high_po resistor (`doc/headroom.md`), and tt_rchigh reads 409.9 uA, so the passives alone move the channel's current by 37% at tt. The logic's share is 32 to 47 uA. Every run converted its five levels with 0 errors, so `dc_levels` also holds at every crossing.
+
+The logic's Liberty is the one nearest each crossing (`doc/failures/logic-liberty-mixed-process.md`). ss_cold_nom and ss_cold_rclow take ss_n40C_1v60, ff_hot_low and ff_hot_rchigh ff_100C_1v65, sf_cold, fs_cold and both tt crossings tt_025C_1v80, and sf_hot and fs_hot tt_100C_1v80. The levels bench could not finish at the four sf and fs crossings before that rule.
+
 ## Summary
 
-No block stopped working at any crossing, and no row was missed. The one device that came within 50 mV of leaving saturation, the input device at fs_hot and ff_hot_low with the nfet_01v8_lvt mirror, was mended by moving the mirror to native NMOS. No crossing case needed a row of its own.
+No block stopped working at any crossing, and no row that applies there was missed. The supply current passes 500 uA at five crossings, where the specification does not set it. The one device that came within 50 mV of leaving saturation, the input device at fs_hot and ff_hot_low with the nfet_01v8_lvt mirror, was mended by moving the mirror to native NMOS. No crossing case needed a row of its own.

@@ -2,7 +2,15 @@
 
 trovco is a differential open-loop VCO-ADC channel in SKY130 for audio and biopotential signals. A PMOS transconductor steers two current-starved 7-stage rings in opposite directions, fourteen StrongARM samplers read the rings' phases at every sample clock, and the logic adds each ring's cycle count to its phase, differences it once per sample and subtracts the sides. The output is a 12-bit first-order noise-shaped count at 2.048 MHz. The rings use the cascode delay cell, in which each inverter sits between an outer PMOS and NMOS gated from the previous stage's internal nodes.
 
-Every figure below names its source (model, schematic, or extracted layout for the ring) and the run that made it. `signoff sim signoff/trovco.toml BENCH --corner C` runs one bench at one corner; runs are of 2026-12-22 unless dated, on the extracted ring (capacitance only) with every other analog block from its schematic. (CI) marks the clean-clone `.ci/run` of 20:42 to 21:40 UTC on commit 67e5340. In the source column, schematic means the transistor channel with that extracted ring and every other block from its schematic, and extracted means the drawn ring on its own. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The sign-off figures of every row are given here and in no other document. Each figure names its source and the run that made it. Noise and phase-noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Source | Meaning |
+|---|---|
+| channel | the transistor channel, with the drawn ring extracted (capacitance only, each mirror device's fingers joined into one instance) and every other analog block from its schematic |
+| extracted | the drawn ring alone, as Magic extracts it |
+| schematic | the named blocks from their schematics, without the ring |
+| model | the real-number SystemVerilog model, with its curves from block simulations at the same corner (`doc/model.md`) |
+| logic | the RTL in Icarus, or the routed netlist from the stock OpenROAD flow |
 
 ## Pins
 
@@ -26,22 +34,97 @@ Every figure below names its source (model, schematic, or extracted layout for t
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | Input band | 20 Hz to 20 kHz |
-| Corners simulated | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C) |
+| Sign-off corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C) |
+| Crossings, outside CI | the ten corners of `signoff/crossings/trovco_crossings.toml` (`doc/crossings.md`) |
+
+## Results
+
+Sign-off run: a whole `signoff run signoff/trovco.toml` and `signoff run signoff/ring.toml` on a clean clone of commit tbd, on tbd, with ngspice 45 and the kit's combined models. Every figure in this section comes from that one run, read from the `report.json` of `build/signoff/trovco/` and `build/signoff/ring/`.
+
+The table holds every row of both configurations at every corner. Each line names its figure as bench.figure. The lines marked "no row" are figures that the same bench prints beside a row, and "not run" marks a corner at which the bench does not run. A row whose limit names a corner is judged only there, but its bench may still print the figure at the others. Where a row runs mismatch samples, the cell gives the worst sample unless it says otherwise.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| `ring_rest_frequency`, `ring_rest_frequency_stretch` | `ring.f0_mhz` | at least 12 MHz at 100 uA, stretch 24 MHz at tt | tbd | tbd | tbd | channel ring bench, readout on every phase |
+| no row, ring voltage VDD - RL | `ring.vring` | | tbd | tbd | tbd | as above |
+| no row, sink current | `ring.isink_ua` | | tbd | tbd | tbd | as above |
+| no row, frequency at 200 uA | `ring.f_over_mhz` | | tbd | tbd | tbd | as above |
+| `headroom_margin` | `headroom.min_margin_mv` | at least 50 mV | tbd | tbd | tbd | schematic (bias, switches, transconductor, mirrors) |
+| `sampler_code` | `sampler.code_errors` | 0 bits | tbd | tbd | tbd | schematic readout, 1 V phases, 24.125 cycles a sample, 1.1-stage edges |
+| `input_noise` | `noise.irn_uvrms` | at most 10 uVrms, 20 Hz to 20 kHz | tbd | tbd | tbd | schematic, `.noise` |
+| no row, the rings' share | `noise.ring_uvrms` | | tbd | tbd | tbd | estimate, extracted ring |
+| `input_noise_with_ring` (stretch) | `noise.irn_total_uvrms` | at most 10 uVrms | tbd | tbd | tbd | estimate |
+| `sndr`, `sndr_stretch` | `model.sndr_db` | at least 56 dB, stretch 66 dB at tt | tbd | tbd | tbd | model, -6 dBFS 1 kHz tone |
+| no row, SNR | `model.snr_db` | | tbd | tbd | tbd | model |
+| no row, THD, harmonics 2 to 9 | `model.thd_db` | | tbd | tbd | tbd | model |
+| no row, gain | `model.gain_counts_per_mv` | | tbd | tbd | tbd | model |
+| `model_agreement` | `agreement.error_pct` | at most 2% of the full-scale count | tbd | tbd | tbd | model against channel, five DC levels |
+| `dc_levels` | `levels.errors` | 0 errors | tbd | tbd | tbd | channel with its logic |
+| `supply_current` | `levels.idd_ua` | at most 500 uA, judged at tt | tbd | tbd | tbd | channel and synthesised logic |
+| no row, analog part | `levels.idd_analog_ua` | | tbd | tbd | tbd | channel |
+| no row, logic part | `levels.idd_logic_ua` | | tbd | tbd | tbd | synthesised logic at the run's ring rates |
+| `ramp_monotonic` | `ramp.non_rising`, at K = `ramp.k_samples` | 0 steps, tt | tbd | not run | not run | channel with its logic |
+| `dc_levels_slow_clock` | `slowclock.errors` | 0 errors, tt | tbd | not run | not run | channel with its logic, 1 ns clock edges through 2 kOhm |
+| `small_input`, 0.1% of full scale (din 2e-4) | `smallinput.error_counts` | at most 2 counts in 36 samples | tbd | tbd | tbd | channel against the reference run |
+| `small_input`, 0.5% of full scale (din 1e-3) | `smallinput.error_counts` | at most 2 counts in 36 samples | tbd | tbd | tbd | as above |
+| `small_input_mismatch`, samples 1 and 2 | `smallinput.error_counts` | at most 2 counts in 36 samples | tbd, tbd | tbd, tbd | tbd, tbd | as above, zero input |
+| `supply_sensitivity`, worst of 8 samples | `supply.shift_pct` | at most 1% of the full-scale deviation | tbd | tbd | tbd | channel with its samplers held in reset |
+| no row, full-scale gain of each side, range over 8 samples | `supply.gain_p_counts`, `supply.gain_n_counts` | | tbd | tbd | tbd | as above |
+| no row, gain mismatch of the sides, range over 8 samples | `supply.gain_mismatch_pct` | | tbd | tbd | tbd | as above |
+| no row, zero-input offset at 1.62 V, range over 8 samples | `supply.offset_low_counts` | | tbd | tbd | tbd | as above |
+| `startup` | `startup.t_start_us` | at most 10 us | tbd | tbd | tbd | channel without its logic, from a supply ramp |
+| `test_mode_count` | `testmode.count_error` | at most 1 count | tbd | tbd | tbd | channel in test mode |
+| no row, scanned counts P, N | `testmode.scanned_p`, `testmode.scanned_n` | | tbd | tbd | tbd | as above |
+| `logic_bench` | `logic.failures` | 0 failures | tbd | not run | not run | logic, Icarus and two cosimulations |
+| `logic_reset` | `logic.unknown_outputs` | 0 outputs | tbd | not run | not run | logic, Icarus |
+| `flow_violations` | `flow.route_violations` | 0 violations | tbd | not run | not run | logic, routed |
+| `flow_setup_slack` | `flow.setup_slack_ns` | at least 0 ns, slow and fast Liberty | tbd | not run | not run | logic, routed |
+| `flow_hold_slack` | `flow.hold_slack_ns` | at least 0 ns, slow and fast Liberty | tbd | not run | not run | logic, routed |
+| `flow_gate_level` | `flow.gate_errors` of `flow.gate_words` | 0 words | tbd | not run | not run | logic, routed with its slow and fast SDF |
+| `ring_f0` (`signoff/ring.toml`) | `ring.f0_mhz` | at least 12 MHz at 100 uA | tbd | tbd | tbd | extracted, each phase loaded by the readout's input gates and 10 fF |
+
+The checks and planted faults of the same run:
+
+| Check | Configuration | Must | Result |
+|---|---|---|---|
+| DRC of the drawn ring | `signoff/ring.toml` | find no error | tbd |
+| LVS of the drawn ring | `signoff/ring.toml` | match | tbd |
+| `ring_feedback_wrong_phase` | `signoff/ring.toml` | fail LVS | tbd |
+| `ring_stage_outer_gates_swapped` | `signoff/ring.toml` | fail `ring_f0` | tbd |
+| `count_one_edge_late` | `signoff/trovco.toml` | fail `logic_bench` | tbd |
+| `gm_tail_width` | `signoff/trovco.toml` | fail `sndr` | tbd |
+| Verdict | `signoff/trovco.toml`, `signoff/ring.toml` | SIGNOFF PASS | tbd, tbd |
+
+## Supply current
+
+The row `supply_current` takes the whole channel at 1.8 V. The levels deck measures the analog current of the running channel, and its post adds the logic's current at the ring rates of the same run, from the synthesised netlist in OpenSTA (`doc/flow.md`). The synthesised netlist has no clock buffers and no wires, so the routed logic draws somewhat more, and `doc/flow.md` gives both at the same rates. The Liberty is the one nearest the corner, and a mixed process (fs or sf) takes the tt files.
+
+The specification sets the limit of 500 uA at tt and 1.8 V only. The figures at the other corners and crossings are given so that the current can be budgeted over the whole range, and they are not judged. The Results table gives the sign-off corners. The ten crossings come from one command on 2026-12-23, on the circuit of commit 31681c7 with its 21-device sampler. It exits 1, because it judges `supply_current`, which is set at tt only, at these corners too, but it printed every run's figures:
+
+```
+signoff sim signoff/crossings/trovco_crossings.toml levels --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 2 --out build/d_crossings/levels
+```
+
+| Crossing | Process, supply, temperature, passives | Analog, `idd_analog_ua` | Logic, `idd_logic_ua` | Total, `idd_ua` | Ring rates P, N |
+|---|---|---|---|---|---|
+| ss_cold_nom | ss, 1.62 V, -40 C, typical | 349.8 uA | 32.23 uA | 382.0 uA | 38.09, 37.04 MHz |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 625.1 uA | 47.04 uA | 672.1 uA | 52.58, 51.88 MHz |
+| sf_cold | sf, 1.62 V, -40 C, typical | 334.9 uA | 35.43 uA | 370.3 uA | 36.25, 35.18 MHz |
+| fs_cold | fs, 1.62 V, -40 C, typical | 358.2 uA | 37.78 uA | 396.0 uA | 40.06, 38.93 MHz |
+| sf_hot | sf, 1.62 V, 125 C, typical | 520.8 uA | 44.36 uA | 565.1 uA | 47.51, 46.85 MHz |
+| fs_hot | fs, 1.62 V, 125 C, typical | 531.0 uA | 43.77 uA | 574.8 uA | 44.83, 44.18 MHz |
+| ss_cold_rclow | ss, 1.62 V, -40 C, low | 415.4 uA | 34.70 uA | 450.1 uA | 43.25, 42.06 MHz |
+| ff_hot_rchigh | ff, 1.62 V, 125 C, high | 458.7 uA | 41.80 uA | 500.5 uA | 43.22, 42.59 MHz |
+| tt_rclow | tt, 1.8 V, 27 C, low | 517.0 uA | 43.55 uA | 560.6 uA | 49.40, 48.41 MHz |
+| tt_rchigh | tt, 1.8 V, 27 C, high | 371.6 uA | 38.24 uA | 409.9 uA | 39.28, 38.45 MHz |
+
+The bias current follows the sheet resistance of its res_high_po resistor and the temperature (`doc/headroom.md`), and every other current of the channel follows the bias. So low-resistance passives and 125 C raise the current, and five crossings draw more than 500 uA. Note that one of them is tt_rclow, typical transistors at 1.8 V and 27 C with low-resistance passives, which reads 560.6 uA. The limit is met at tt with typical passives only.
 
 ## Conversion
 
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz tone, 20 Hz to 20 kHz | 74.4 dB | 77.8 dB | 69.2 dB | model, `model` (CI) |
-| SNR | 79.9 dB | 79.7 dB | 78.7 dB | model, `model` (CI) |
-| THD, harmonics 2 to 9 | -75.9 dB | -82.4 dB | -69.8 dB | model, `model` (CI) |
-| Gain | 0.561 counts/mV | 0.598 counts/mV | 0.465 counts/mV | model, `model` (CI) |
-| Model against transistors, five DC levels | 0.29% of FS count | 0.17% | 0.34% | model and schematic, `agreement` (CI) |
-| DC levels -0.8 to +0.8 FS, errors of the `dc_levels` row | 0 | 0 | 0 | schematic, `levels` |
+The SNDR rows run on the model, because a spectrum of 131072 samples is far beyond a transistor run. The model's third harmonic is the sum of the pair's compression and the ring's bend, and the two partly cancel, so SNDR at -6 dBFS is only as good as the ring points. `make linearity` holds the model's THD against a converged DC sweep of the transistors at each corner (`doc/model.md`).
 
-The third harmonic hangs on the cubic term of the model's ring curve and is known to within about 15 dB (`doc/model.md`). Separate runs of the same bench on the same day read 71.4, 65.6 and 75.1 dB at tt, ss_cold and ff_hot, and every run stays above the specification's 56 dB.
-
-The curves come from `make datasheet-plots` on 2026-12-22: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt (transistors -90.0, -45.0, -0.25, 44.75 and 90.25 counts a sample at -0.8 to 0.8 of full scale, model -89.92, -44.89, 0.00, 44.88 and 89.92).
+The curves below come from `make datasheet-plots` on 2026-12-22, before the 21-device sampler: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt.
 
 ![Output spectrum of the model at tt](spectrum.png)
 
@@ -49,7 +132,7 @@ The curves come from `make datasheet-plots` on 2026-12-22: the spectrum from a `
 
 ### SNDR against input level
 
-The model was run at nine levels of a 1 kHz tone from one set of block curves a corner by `make sndr-levels` (`signoff sim model/levels.toml model_levels --corner C`, the `model` bench with `-levels`), tt and ss_cold on 2026-12-22 and ff_hot on 2026-12-23, over 20 Hz to 20 kHz. Its ring points span 1.2 times full scale, so its -6 dBFS figures differ from the `model` row above within the uncertainty of the third harmonic. Below about -40 dBFS, THD is the noise in the harmonics' bins.
+The model was run at nine levels of a 1 kHz tone from one set of block curves a corner by `make sndr-levels` (`signoff sim model/levels.toml model_levels --corner C`), tt and ss_cold on 2026-12-22 and ff_hot on 2026-12-23, over 20 Hz to 20 kHz. These runs predate the 21-device sampler and the ring points over four sample periods, and have not been repeated. Their ring points span 1.2 times full scale, so the -6 dBFS figures differ from the `sndr` row within the uncertainty of the third harmonic. Below about -40 dBFS, THD is the noise in the harmonics' bins.
 
 | Level (dBFS) | tt SNDR, SNR, THD (dB) | ss_cold | ff_hot |
 |---|---|---|---|
@@ -63,68 +146,41 @@ The model was run at nine levels of a 1 kHz tone from one set of block curves a 
 | -1 | 64.2, 84.6, -64.3 | 67.4, 84.3, -67.5 | 62.9, 83.8, -63.0 |
 | 0 | 62.4, 86.1, -62.5 | 66.1, 86.0, -66.2 | 61.0, 84.8, -61.0 |
 
-The peak SNDR is 75.1 dB at tt, 75.2 dB at ss_cold and 74.0 dB at ff_hot, each at -10 dBFS. Above that level the third harmonic sets SNDR. The dynamic range is extrapolated, not measured: a least-squares line through the SNDR at -80, -60 and -40 dBFS reaches 0 dB at -87.2, -85.6 and -86.4 dBFS, which gives 87.2, 85.6 and 86.4 dB at tt, ss_cold and ff_hot. The ss_cold point at -60 dBFS lies 3 dB below that line (`doc/model.md`). The plot is drawn from the same sweep by `make datasheet-plots`, with SNR dashed.
+SNDR peaks at -10 dBFS at every corner, and above that level the third harmonic sets it. The dynamic range is extrapolated, not measured: a least-squares line through the SNDR at -80, -60 and -40 dBFS reaches 0 dB at -87.2, -85.6 and -86.4 dBFS, which gives 87.2, 85.6 and 86.4 dB at tt, ss_cold and ff_hot. The ss_cold point at -60 dBFS lies 3 dB below that line (`doc/model.md`). The plot is drawn from the same sweep by `make datasheet-plots`, with SNR dashed.
 
 ![SNDR and SNR of the model against input level](sndr_levels.png)
 
-## Gain and offset before correction
+## Gain against supply
 
-The channel has no trim, so offset and gain are given as they leave the chip. The supply bench's mismatch samples give them on the schematic with the extracted ring.
+The channel has no trim, so gain and offset are given as they leave the chip. The Results table gives each side's gain, their mismatch and the offset over the supply bench's mismatch samples. The full-scale differential gain against supply comes from the print-only bench `gainsupply` (`make datasheet-plots`, 2026-12-22, before the 21-device sampler), on the channel without mismatch.
 
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| Full-scale gain of each side | 54.6 to 55.4 counts a sample (8 samples) | 58.6 to 59.5 counts a sample (8 samples) | | `supply --samples 8`, tt on 2026-12-22 with the idle samplers, ss_cold with the whole samplers |
-| Gain mismatch between the sides | -0.31 to 0.27% (8 samples) | -0.36 to 0.17% (8 samples) | | `supply --samples 8`, as above |
-| Zero-input offset at 1.62 V | -0.27 to 0.29 count a sample (8 samples) | -0.43 to 0.28 (8 samples) | | `supply --samples 8`, as above |
-| Full-scale differential gain at 1.62, 1.8, 1.98 V, counts a sample | 109.9, 110.3, 110.6 | 117.6, 118.4, 119.7 | 90.7, 91.1, 91.4 | `gainsupply` (`make datasheet-plots`) |
-| Zero-input shift from 1.62 to 1.98 V, worst of 8 samples | 0.033% of FS deviation | 0.035% | 0.040% | `supply` with the idle samplers, clean-clone CI of 2026-12-23 (commit 57cf347) |
+| Supply | tt (counts a sample) | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.62 V | 109.9 | 117.6 | 90.7 |
+| 1.8 V | 110.3 | 118.4 | 91.1 |
+| 1.98 V | 110.6 | 119.7 | 91.4 |
 
 ![Full-scale gain against supply](gain_supply.png)
 
-## Noise
-
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| Transconductor input-referred noise, 20 Hz to 20 kHz | 6.17 uVrms | 6.18 | 6.18 | `.noise`, `noise` |
-| With the rings' phase-noise estimate | 6.52 uVrms | 6.53 | 6.96 | estimate, `noise` |
-
-The ring share scatters between runs of the same estimate (2.10 uVrms in the noise bench, 4.7 uVrms in the model bench at tt), for the reason given in `doc/model.md`.
-
 ## Rings
 
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| Rest frequency at 100 uA, loaded by the readout | 43.24 MHz | 43.39 | 42.05 | extracted ring with schematic readout, `ring` (CI) |
-| Cascode ring at 100 uA (ring comparison bench) | 43.53 MHz | 43.27 | 40.99 | extracted, `ringcmp` |
-| Plain ring of equal gate area at 100 uA | 40.26 MHz | 38.69 | 37.30 | schematic, `ringcmp` |
-| Cascode ring phase noise at 1 MHz | -130.2 dBc/Hz | -131.1 | -126.8 | estimate, `ringcmp` |
-| Plain ring phase noise at 1 MHz | -126.9 dBc/Hz | -127.0 | -126.0 | estimate, `ringcmp` |
-| Cascode ring phase noise at 10 kHz | -88.4 dBc/Hz | -89.9 | -86.4 | estimate, `ringcmp` |
-| Plain ring phase noise at 10 kHz | -86.4 dBc/Hz | -85.7 | -85.7 | estimate, `ringcmp` |
+The cascode ring is compared with a plain current-starved ring of equal gate area at equal current by the print-only bench `ringcmp` (`signoff sim signoff/trovco.toml ringcmp --corner C`, 2026-12-22, before the 21-device sampler), with the readout on every phase of both rings. The cascode ring is extracted and the plain ring is a schematic with estimated wire loads. `doc/ring.md` gives the method and the device shares.
 
-`doc/ring.md` gives the method and the device shares.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cascode ring at 100 uA | 43.53 MHz | 43.27 MHz | 40.99 MHz |
+| Plain ring at 100 uA | 40.26 MHz | 38.69 MHz | 37.30 MHz |
+| Cascode ring phase noise at 1 MHz (estimate) | -130.2 dBc/Hz | -131.1 dBc/Hz | -126.8 dBc/Hz |
+| Plain ring phase noise at 1 MHz (estimate) | -126.9 dBc/Hz | -127.0 dBc/Hz | -126.0 dBc/Hz |
+| Cascode ring phase noise at 10 kHz (estimate) | -88.4 dBc/Hz | -89.9 dBc/Hz | -86.4 dBc/Hz |
+| Plain ring phase noise at 10 kHz (estimate) | -86.4 dBc/Hz | -85.7 dBc/Hz | -85.7 dBc/Hz |
+| Cascode ring frequency noise, 20 Hz to 20 kHz (estimate) | 2.64 ppm | 2.16 ppm | 2.78 ppm |
+| Plain ring frequency noise, 20 Hz to 20 kHz (estimate) | 2.84 ppm | 3.19 ppm | 3.26 ppm |
+
+The noise and model benches take the rings' phase-noise estimate on different pulse grids, so their ring shares of the input noise differ (`doc/ring.md`, `doc/model.md`).
 
 ![Ring layout](ring_layout.png)
 
-## Supply current and start-up
-
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| Analog current, running channel, at the corner's supply | 430.9 uA | 303.5 uA | 664.6 uA | schematic, `levels` |
-| Logic current at the measured ring and sample rates | 40.5 uA | 28.8 uA | 58.3 uA | synthesised netlist in OpenSTA, `levels` (tt on 2026-12-22, ss_cold and ff_hot on 2026-12-23) |
-| Logic current, routed netlist with its SPEF, at the tt ring rates | 50.4 uA | | | flow bench's routed netlist and `scripts/logicpower.tcl`, 2026-12-23 (`doc/flow.md`) |
-| Total (`supply_current`, at most 500 uA at tt) | 471.4 uA, 481.3 uA with the routed logic | 332.2 uA | 722.8 uA | `levels`, as above |
-| Start-up from a supply ramp to bias settled and both rings running | 2.23 us | 3.62 us | 3.73 us | `startup` (CI) |
-
-The row's logic current is that of the synthesised netlist without its clock trees. The routed netlist draws 10 uA more at tt, and the channel with it still meets 500 uA by 18.7 uA. Only the two low bits of each ring counter see every ring edge (`doc/logic.md`).
-
 ## Test mode
 
-TEST_EN forces the inputs to the two test levels, and two 16-bit counters count each ring's rising edges over 64 sample clocks, then shift out on SO.
-
-| Figure | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|
-| Scanned counts P, N | 1465, 1171 | 1184, 898 | 1729, 1474 | schematic, `testmode` |
-| Scanned count against the edges counted in the same run | 0 | 0 | 0 | `testmode` |
-
-The test-mode deck runs at looser tolerances than the other channel decks, since it compares each ring with its own edges, so its counts differ by about 1% from a converged run.
+TEST_EN forces the inputs to the two test levels, and two 16-bit counters count each ring's rising edges over 64 sample clocks, then shift out on SO (`doc/logic.md`). The test-mode deck compares each ring with its own edges, so it runs at looser tolerances than the other channel decks, and its scanned counts are close to but not those of a converged run.

@@ -9,7 +9,7 @@ The channel logic goes through the stock OpenROAD flow scripts (ORFS) on sky130h
 | `tclsh scripts/flowreport.tcl LOGS` | prints the figures of a finished run from its metrics files (`LOGS` is `FOLDER/logs/sky130hd/trovco/base`) |
 | `tclsh scripts/gatelevel.tcl RESULTS WORK` | simulates the routed netlist of a finished run with its SDF in WORK and prints the gate-level figures (`RESULTS` is `FOLDER/results/sky130hd/trovco/base`) |
 | `make gatelevel-faults` | runs the gate-level bench with two planted timing faults on the routed logic in `build/flow` |
-| `tclsh scripts/logicpower.tcl WORK PROCESS TEMP RATE_P RATE_N ?NETLIST SPEF?` | prints the logic's supply current at two ring rates in Hz |
+| `tclsh scripts/logicpower.tcl WORK PROCESS TEMP VDD RATE_P RATE_N ?NETLIST SPEF?` | prints the logic's supply current at two ring rates in Hz, with the Liberty nearest the corner |
 
 The bench `flow` (`benches/flow.tcl`) runs the flow inside its own run folder and prints `route_violations` (the detailed router's DRC errors plus antenna-violating nets), `setup_slack_ns` and `hold_slack_ns` (worst over both corners, after RC extraction), and also `drv_violations`, `cell_count`, `cell_area_um2` and `core_area_um2`. It then simulates the routed netlist with its delays and prints `gate_errors` (see the gate-level simulation below).
 
@@ -37,7 +37,7 @@ The budget therefore stands on two runs of the routed logic. STA times every cap
 
 ## Results
 
-The first column comes from `signoff sim signoff/trovco.toml flow --corner tt` on 2026-12-22, with the RTL that holds the test mode and its clock gate and full-rate ring counters. The second comes from `tclsh flow/run.tcl build/flow` and `tclsh scripts/flowreport.tcl build/flow/logs/sky130hd/trovco/base` on 2026-12-22, with the gated counters and the ring clocks left out of CTS.
+The rows' figures of the sign-off run are in `doc/datasheet.md`. The table here compares two versions of the logic. The first column comes from `signoff sim signoff/trovco.toml flow --corner tt` on 2026-12-22, with the RTL that holds the test mode and its clock gate and full-rate ring counters. The second comes from `tclsh flow/run.tcl build/flow` and `tclsh scripts/flowreport.tcl build/flow/logs/sky130hd/trovco/base` on 2026-12-22, with the gated counters and the ring clocks left out of CTS.
 
 | Figure | Full-rate counters | Gated counters |
 |---|---|---|
@@ -69,11 +69,10 @@ The bench fails without figures when OpenROAD, Icarus or the simulation fails, w
 
 That last point matters for reading the figures. A capture flop takes its D input exactly at its clock edge, with no setup time and no metastability, and the SDF carries no derate. The simulation therefore leaves the logic more room than STA does. As a check of the annotation, OUT's latest change agreed with OpenROAD's own path through `OUT[10]` without derate (2.2658 ns at slow, 0.7948 ns at fast) on the routed netlist before the counter gates, and that comparison was not repeated on the present one.
 
-The figures below come from `signoff sim signoff/trovco.toml flow --corner tt` on 2026-12-23, with the counter gates of `doc/logic.md`.
+The figures below come from `signoff sim signoff/trovco.toml flow --corner tt` on 2026-12-23, with the counter gates of `doc/logic.md`. `gate_errors`, the figure of the row `flow_gate_level`, is in `doc/datasheet.md`.
 
 | Figure | Value |
 |---|---|
-| `gate_errors` | 0 |
 | `gate_words` | 448 |
 | `rtl_errors` | 0 |
 | `out_delay_slow_ns` | 2.161 |
@@ -97,7 +96,7 @@ Every differing word is off by 14, one ring cycle. They come in pairs of opposit
 
 ## Logic supply current
 
-The row `supply_current` holds the whole channel. The levels deck measures the analog current of the transistor run, and the post script (`benches/levels.tcl`) adds the logic's. It counts the rising edges of CKP and CKN over the window of the deck's current measure, which gives each ring's mean rate. `scripts/logicpower.tcl` then synthesises the RTL onto sky130hd with the Liberty of the corner (typical at tt), simulates the netlist in Icarus with the kit's cell models in normal mode (ring clocks at the measured rates, CLKS at 2.048 MHz, SAFF words that follow each ring's phase state, eight sample periods after four of settling), and reads the switching from the VCD into OpenSTA's `report_power`. The current is the total power over the Liberty's supply. The post prints `ring_p_mhz`, `ring_n_mhz`, `idd_analog_ua`, `idd_logic_ua` and `idd_ua`, their sum.
+The row `supply_current` holds the whole channel. The levels deck measures the analog current of the transistor run, and the post script (`benches/levels.tcl`) adds the logic's. It counts the rising edges of CKP and CKN over the window of the deck's current measure, which gives each ring's mean rate. `scripts/logicpower.tcl` then synthesises the RTL onto sky130hd with the Liberty nearest the corner (tt_025C_1v80 at tt, and the tt files at an fs or sf corner, `doc/failures/logic-liberty-mixed-process.md`), simulates the netlist in Icarus with the kit's cell models in normal mode (ring clocks at the measured rates, CLKS at 2.048 MHz, SAFF words that follow each ring's phase state, eight sample periods after four of settling), and reads the switching from the VCD into OpenSTA's `report_power`. The current is the total power over the Liberty's supply. The post prints `ring_p_mhz`, `ring_n_mhz`, `idd_analog_ua`, `idd_logic_ua` and `idd_ua`, their sum.
 
 The synthesised netlist has no clock tree and no wires, so it gives a lower bound. The same script reads the flow's routed netlist and SPEF instead (last two arguments), which adds the clock trees and the wire loads.
 
@@ -126,4 +125,4 @@ Each counter now keeps only its two low bits on the ring clock and runs its uppe
 | Logic power, routed | 172.2 uW | 90.7 uW | as above |
 | `idd_ua` of the levels bench, synthesised logic | 495.6 uA | 471.4 uA (430.9 analog, 40.45 logic, 0 level errors) | `signoff sim signoff/trovco.toml levels --corner tt` |
 
-All figures in the After column are from 2026-12-22, at the ring rates of the levels bench at tt (43.34 and 42.43 MHz) with the typical Liberty. With the routed logic the channel draws 430.9 + 50.4 = 481.3 uA at tt, 18.7 uA under the specification's 500 uA. Of the routed 90.7 uW, the eight low-bit registers take 20.3 uW, the 28 gated registers (upper bits and start synchronisers) 15.5 uW, the two pin buffers 10.2 uW and the four gate buffers 4.2 uW. The CLKS domain takes about 12 uW in registers and 3.5 uW in its tree, and most of the 18.9 uW of combinational cells is its arithmetic. The four low-bit registers of a ring and the test counter's gate are the floor of this counter, because some register must see every ring edge.
+All figures in the After column are from 2026-12-22, at the ring rates of the levels bench at tt (43.34 and 42.43 MHz) with the typical Liberty. With the routed logic the channel drew 430.9 + 50.4 = 481.3 uA at tt in those runs, with the earlier 33-device sampler, 18.7 uA under the specification's 500 uA. The row's present figure is in `doc/datasheet.md`. Of the routed 90.7 uW, the eight low-bit registers take 20.3 uW, the 28 gated registers (upper bits and start synchronisers) 15.5 uW, the two pin buffers 10.2 uW and the four gate buffers 4.2 uW. The CLKS domain takes about 12 uW in registers and 3.5 uW in its tree, and most of the 18.9 uW of combinational cells is its arithmetic. The four low-bit registers of a ring and the test counter's gate are the floor of this counter, because some register must see every ring edge.

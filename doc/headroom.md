@@ -38,10 +38,9 @@ Ring mirror native, ring drawn, run with `signoff sim signoff/trovco.toml headro
 | tailp_margin_zero | 0.497 | 0.268 | 0.712 |
 | inp_margin_zero | 0.578 | 0.710 | 0.384 |
 | diodep_vgs_zero | 0.313 | 0.337 | 0.307 |
-| min_margin_mv (mV) | 394.7 | 203.0 | 269.0 |
 | smallest margin | sinkp_pfs | tailn | inn |
 
-The last two lines come from `signoff sim signoff/trovco.toml headroom --corner tt,ss_cold,ff_hot -j 2` on 2026-12-23, whose other figures matched the table to the digits shown. At ss_cold the smallest margin is a tail at full scale, and at ff_hot an input device at full scale. MTP at +FS and MTN at -FS read the same to six digits, as do MIN at +FS and MIP at -FS, so the name printed is whichever of the pair the simulator put a hair lower. The circuit is symmetric, so -FS gives the same numbers with P and N swapped, and the -6 dBFS peaks lie between zero and full scale. Every margin is positive at every point. The tightest over the corners and crossings are the input device at fs_hot and +FS (0.135 V), the sink at ff and 125 C with low passives (0.121 V) and the tail at sf_cold and +FS (0.143 V).
+The last line comes from `signoff sim signoff/trovco.toml headroom --corner tt,ss_cold,ff_hot -j 2` on 2026-12-23, whose other figures matched the table to the digits shown. The row's figure `min_margin_mv` at each corner is in `doc/datasheet.md`. At ss_cold the smallest margin is a tail at full scale, and at ff_hot an input device at full scale. MTP at +FS and MTN at -FS read the same to six digits, as do MIN at +FS and MIP at -FS, so the name printed is whichever of the pair the simulator put a hair lower. The circuit is symmetric, so -FS gives the same numbers with P and N swapped, and the -6 dBFS peaks lie between zero and full scale. Every margin is positive at every point. The tightest over the corners and crossings are the input device at fs_hot and +FS (0.135 V), the sink at ff and 125 C with low passives (0.121 V) and the tail at sf_cold and +FS (0.143 V).
 
 ## Notes
 

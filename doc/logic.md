@@ -67,7 +67,7 @@ Only the two low bits of each counter run on every edge of CKx. They step throug
 | primed | 1 | CLKS rising | one sample has been taken with both rings counting |
 | OUT, VALID | 12, 1 | CLKS rising | outputs |
 
-With the full-rate counters, about 1.8 uW of each register's power at 43 MHz came from its clock pin alone, whether or not its bit moved. The gates bring the registers that run at the ring rate in normal mode from 18 to 4 a ring, and the logic's current at tt from 95.7 uA to 50.4 uA on the routed netlist (`doc/flow.md`). Every output word is the same as with the full-rate counters.
+With the full-rate counters, about 1.8 uW of each register's power at 43 MHz came from its clock pin alone, whether or not its bit moved. The gates bring the registers that run at the ring rate in normal mode from 18 to 4 a ring, and about halve the logic's current on the routed netlist (`doc/flow.md`). Every output word is the same as with the full-rate counters.
 
 The alignment has a timing budget. The count that it uses may lag the ring phase seen by the SAFFs by up to 4/14 of a ring period, or lead it by up to 3/14, which is about a quarter period each way. At 250 MHz that is 1.14 ns late or 0.86 ns early, the figures that the logic benches check. The flow times the ring clocks at 80 MHz, above the fastest overload rate of the ring bench, where the budget is 3.57 ns late or 2.68 ns early (`doc/flow.md`). The level shifter delay, the counter's clock-to-output delay and the skew between the capture flops and the SAFF sampling instant must fit inside it. CKP, CKN and CLKS are asynchronous clock groups for the flow, because the capture is made safe by the alignment and not by timing.
 
@@ -90,9 +90,9 @@ A sequencer in the CLKS domain counts sample clocks from the edge that asserted 
 | 70 (64 after it opened) | window closes |
 | 72 | counts ready |
 
-Each ring has a 16-bit counter (`trovco_test_count`) on the rising edge of its own clock. It counts the CKx edges that fall inside the window. At 250 MHz a window holds 7812 or 7813 edges, so the counters never wrap. The counts stay in place after the window until TEST_EN is asserted again, and RST_N clears them. Outside test mode each test counter's clock is stopped by a latch and an AND gate that follow TEST, so the 19 registers of a side do not toggle at the ring rate in normal operation. This saves about 36 uA at tt (`doc/flow.md`). TEST rises four CLKS periods before the window opens, so the gate is open long before the first counted edge, and the latch is transparent only while CKx is low, so the gated clock never glitches. Note that the counts hold while TEST is low, because their clock is stopped.
+Each ring has a 16-bit counter (`trovco_test_count`) on the rising edge of its own clock. It counts the CKx edges that fall inside the window. At 250 MHz a window holds 7812 or 7813 edges, so the counters never wrap. The counts stay in place after the window until TEST_EN is asserted again, and RST_N clears them. Outside test mode each test counter's clock is stopped by a latch and an AND gate that follow TEST, so the 19 registers of a side do not toggle at the ring rate in normal operation. That takes the test counters' share out of the logic's current in normal operation (`doc/flow.md`). TEST rises four CLKS periods before the window opens, so the gate is open long before the first counted edge, and the latch is transparent only while CKx is low, so the gated clock never glitches. Note that the counts hold while TEST is low, because their clock is stopped.
 
-The scan register holds 33 bits: a start bit, count P and count N, both MSB first. SO is low until the counts are loaded. The third SCLK rising edge after the counts are ready loads the register, and SO goes high with the start bit. Each further rising edge shifts one bit out, so after the 4th edge SO shows P[15], after the 19th P[0], after the 20th N[15] and after the 35th N[0]. Zeros follow. The host reads SO before each rising edge, after at least 36 edges in all, and it can let SCLK run from the start because the start bit marks the first bit. As an example, ring P made 1482 edges in the window of the testmode bench at tt (47.4 MHz with VTH on INP), so the scan read 1, then 0000010111001010, then count N. After TEST falls, the ready flag clears on the next CLKS edge and SO returns low two SCLK edges later.
+The scan register holds 33 bits: a start bit, count P and count N, both MSB first. SO is low until the counts are loaded. The third SCLK rising edge after the counts are ready loads the register, and SO goes high with the start bit. Each further rising edge shifts one bit out, so after the 4th edge SO shows P[15], after the 19th P[0], after the 20th N[15] and after the 35th N[0]. Zeros follow. The host reads SO before each rising edge, after at least 36 edges in all, and it can let SCLK run from the start because the start bit marks the first bit. As an example, a ring P at 47.4 MHz makes 1482 edges in the 31.25 us window, so the scan reads 1, then 0000010111001010, then count N. After TEST falls, the ready flag clears on the next CLKS edge and SO returns low two SCLK edges later.
 
 ### Clock-domain crossing
 
@@ -143,10 +143,4 @@ These results come from `tclsh tests/logic/run.tcl` with Icarus Verilog 13.0, Ve
 
 ### Test mode on the transistor channel
 
-`benches/testmode.sp` runs the whole channel with the logic's TEST and TSEL driving the channel's pins, TSEL_IN high, 64 sample clocks and a 100 MHz scan-out. `benches/testmode.tcl` finds the window from TEST and the CLKS edges, decodes SO and counts the rising edges of CKP and CKN in the window, and `count_error` is the larger difference between a scanned count and its clock's edges. Each count depends on its own ring's edges only, so this deck runs on gear at reltol=2e-3 with 1 ns steps and not on the 0.2 ns steps that the other channel decks need. The figures below come from `signoff sim signoff/trovco.toml testmode --corner CORNER` on 2026-12-22, with the post script run on the deck's output.
-
-| Corner | Scanned P, N | CKP, CKN edges in the window | count_error | CPU minutes |
-|---|---|---|---|---|
-| tt | 1482, 1184 | 1482, 1184 | 0 | 20.3 |
-| ss_cold | 1189, 901 | 1189, 901 | 0 | 20.4 |
-| ff_hot | 1778, 1506 | 1778, 1506 | 0 | 26.3 |
+`benches/testmode.sp` runs the whole channel with the logic's TEST and TSEL driving the channel's pins, TSEL_IN high, 64 sample clocks and a 100 MHz scan-out. `benches/testmode.tcl` finds the window from TEST and the CLKS edges, decodes SO and counts the rising edges of CKP and CKN in the window, and `count_error` is the larger difference between a scanned count and its clock's edges. Each count depends on its own ring's edges only, so this deck runs on gear at reltol=5e-3 with 1 ns steps and not on the fine steps that the small-input decks need. The row `test_mode_count` and the scanned counts at every corner are in `doc/datasheet.md`, and the deck's CPU time in `doc/runtime.md`.

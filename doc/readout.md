@@ -12,18 +12,20 @@ Each ring has its own readout, `spice/readout.spice`. It holds seven samplers, o
 
 ## Sampler
 
-`xschem/saff.sch` is a StrongARM latch with two input pairs and a NOR latch. While CLK is low, four PMOS devices reset both sense nodes (XP, XN) and both drains of the NMOS pair (DP, DN) to VDD, so no earlier decision is remembered. When CLK rises the tail turns on, the nfet_01v8_lvt input (1/0.15 um) with the higher gate discharges its drain first, and the cross-coupled pairs pull the sense node on that side to VSS. The latch holds through the reset phase, when both of its inputs are low.
+`xschem/saff.sch` is a StrongARM latch with two input pairs and a buffered set-keeper output latch, 27 transistors in all. While CLK is low, four PMOS devices reset both sense nodes (XP, XN) and both drains of the NMOS pair (DP, DN) to VDD, so no earlier input is remembered. When CLK rises the tail turns on, the nfet_01v8_lvt input (1/0.15 um) with the higher gate discharges its drain first, and the cross-coupled pairs pull the sense node on that side to VSS.
 
-The NMOS pair alone is nearly off where two phases cross near the bottom of the swing (about 0.6 V at ss_cold), and there it decided late (see `doc/failures/saff-bottom-crossing.md`). A pfet_01v8_lvt pair (1/0.35 um) with its sources on VDD works at that end. Each PMOS input charges a small node (AP for INP, AN for INN) through a switch that CLKB closes while CLK is high, and that node turns on an nfet_01v8_lvt device on the opposite NMOS drain. For example, with INP above INN the INN device conducts more, AN rises first and DP is pulled down first, just as the NMOS pair would do, so XP falls and Q goes high. Near the top of the swing the PMOS pair is off and the NMOS pair decides alone, and in between both pairs push the same way. While CLK is low the switches are open and AP and AN are held at VSS, so SP and SN stay at VDD and no current flows. CLKB comes from a skewed inverter inside the cell so that AP and AN are released about 30 ps after the CLK midpoint.
+The NMOS pair alone is nearly off where two phases cross near the bottom of the swing (about 0.6 V at ss_cold), and there it decided late (see `doc/failures/saff-bottom-crossing.md`). A pfet_01v8_lvt pair (1/0.35 um) works at that end. Its sources sit on CLK, so while CLK is low the pair has no source voltage and draws nothing, and when CLK rises it charges its own small node (AP for INP, AN for INN). That node turns on an nfet_01v8_lvt device on the opposite NMOS drain. For example, with INP above INN the INN device conducts more, AN rises first and DP is pulled down first, just as the NMOS pair would do, so XP falls and Q goes high. Near the top of the swing the PMOS pair is off and the NMOS pair decides alone, and in between both pairs push the same way. A long NMOS device (0.42/1 um) with its gate on VDD clears AP and AN to CLK while CLK is low. While CLK is high the same device pulls both nodes weakly towards VDD - Vt, equally on both sides, so it adds a common-mode pull on DP and DN and no difference.
 
-The sense nodes reach the latch through two minimum inverters. Driven directly, the latch gates loaded XP and XN by an amount that depended on the stored state, and a 1 mV input was read as the previous decision (see `doc/failures/saff-latch-memory.md`).
+Each sense node drives one minimum inverter, and the inverters' outputs SET and RST pull QB or Q low through one NMOS each against a pair of cross-coupled keeper inverters with long PMOS devices, which hold Q and QB through the reset phase. SET and RST both sit at VSS during reset, so XP and XN see the same load whatever the latch holds. With the sense nodes driving the latch's PMOS gates directly, a 1 mV input was read as the previous decision at all three corners, and so it was when DP and DN were reset only through the cross-coupled NMOS, because the input pair's leakage during reset left them 12 mV apart (see `doc/failures/saff-latch-memory.md`).
 
 | Port | Dir | Description |
 |---|---|---|
 | VDD, VSS | supply | |
 | CLK | in | rising edge samples |
 | INP, INN | in | compared inputs |
-| Q, QB | out | Q is 1 when INP was above INN at the CLK rising edge |
+| Q, QB | out | Q is 1 when INP was above INN at the CLK rising edge, held until the next decision |
+
+The cell once had 33 transistors, with two switches, two clears, a clock inverter for the PMOS side and a NOR latch. The present cell does the same job with 27, which takes about a fifth off a channel deck's time point (`doc/failures/ci-cpu-time.md`, attempt 7).
 
 ## Level shifter
 

@@ -39,6 +39,23 @@ The samplers take three quarters of the time (462 of the channel's 700 transisto
 
 6. **The ramp in two parts side by side.** The ramp was the longest single run of a whole sign-off (about 43 CPU minutes), and signoff starts it only after the rows listed before it, so it ended last. `benches/ramp.tcl` now simulates the 100-sample ramp as two whole-channel runs at once, from sample 0 and from sample 43, each from reset with three samples held at its starting input. The parts overlap by ten reads, and every step of the moving sum is taken from one part (`ramp::analyse_parts`, tests in `tests/scripts/ramp.test`). In the overlap the two parts read within 2 counts of each other, as the quantisation allows. `signoff sim signoff/trovco.toml ramp --corner tt` (2026-12-22, machine loaded with five other jobs) read 0 non-rising steps at K = 3, as the single run did, in 24.5 minutes of wall time and 47.8 CPU minutes (155,788 and 166,450 timepoints). This costs about 5 CPU minutes more and saves about 20 minutes of wall time. Kept.
 
+7. **A sampler of 27 devices.** The sampler kept its NMOS StrongARM core, its four resets and its output buffers, but the PMOS pair now takes its sources from CLK, so it needs no switches and no clock inverter, and the NOR latch became a latch set through one NMOS a side against weak keepers (`doc/readout.md`). A first cut of 21 devices, without the resets of DP and DN and with the latch set straight from the sense nodes, remembered its last input (`doc/failures/saff-latch-memory.md`). We timed a 3.1 us slice of the small-input channel deck at tt at 0.2 ns steps with the cells of one signoff run, the variants of each round side by side on a machine running other jobs (2026-12-23, `build/exp/prof`, ngspice's `rusage all`):
+
+   | Variant of the slice | Round 1 CPU s | Round 2 CPU s | Round 3 CPU s |
+   |---|---|---|---|
+   | samplers of 33 devices, Magic's ring | 131 | 101 | 93 |
+   | samplers of 21 devices, Magic's ring | 97 | | 67 |
+   | samplers of 27 devices, Magic's ring | | 97 | 78 |
+   | samplers of 27 devices, fingers joined (attempt 8) | | 78 | |
+   | samplers replaced by 3 fF on each input, Magic's ring | 43 | | |
+   | the same, fingers joined | | 18 | |
+
+   Every variant took 16,900 to 17,000 time points at about four Newton iterations each, and the load of the device models was three quarters of the time. Rounds run side by side disagree by up to 30%, so only ratios within a round count. The 27-device sampler takes 0.84 of the old slice (round 3), and with the joined fingers the slice takes 0.77 of the old one (round 2). Kept.
+8. **The mirror's fingers joined.** Magic extracts each mirror device of the drawn ring as 24 fingers and adds eight shorted dummies, 56 instances a ring against 2 in the schematic. `make extract` now runs `signoff extract` and `scripts/fingers.tcl`, which joins fingers of one model, gate, bulk and length between the same two nets into one instance with `nf` fingers and the summed width and diffusion, and leaves out devices whose four terminals are one net. The channel's benches simulate that netlist (`extracted` in `signoff/trovco.toml`), while `signoff/ring.toml` still judges Magic's own. The ring bench read the same rest frequency as on Magic's netlist (43.357 against 43.357 MHz at tt, 43.491 against 43.489 at ss_cold, 42.193 against 42.195 at ff_hot, `signoff sim signoff/trovco.toml ring --corner tt,ss_cold,ff_hot`, 2026-12-23), and a slice with the 21-device sampler took 59 s against 79 s on Magic's netlist in a run side by side. A mismatch sample draws one value for each joined device instead of one a finger, which is the statistics of the fingers' mean. Kept.
+9. **Steps chosen by each deck's own figures.** Only the small-input rows depend on the two rings' relative phase. The levels, agreement and ramp decks run at steps of at most 0.4 ns, where every figure stays within a tenth of its row's margin of the 0.2 ns run (`doc/runtime.md`). Beyond 0.4 ns the truncation error sets the steps (0.5 ns took 47,599 points against 48,306 at 0.4 ns), and gear at reltol=5e-3 with 1 ns steps moved the level means by 4%, so neither was taken. Kept.
+10. **Shorter supply windows.** Eight ring periods from 0.15 us read the zero-input difference of the rings within 1.6 kHz of sixteen periods from 0.3 us (two samples at tt, where the row's margin is about 155 kHz), and the four transients end at 0.45 and 0.5 us instead of 1.0 and 1.05 us. A sample at ss_cold took 28 CPU s against 2.35 minutes. Kept.
+11. **Small-input rows from edge times.** The rows compare the rings' frequency difference from interpolated crossings over three sample periods inside the whole-channel deck with the reference over the same window (`benches/smallinput.tcl`). A run takes 1.2 to 1.7 CPU minutes against 12.7, so the mismatch row now runs at every corner. The settings that once locked the rings read 3.28 counts at 0.1% of full scale and miss the row. Kept.
+
 ## What is left
 
 With attempts 5 and 6 the clean-clone run of 2026-12-23 on commit 5d21f4a took 307 CPU minutes and 47.0 minutes of wall time on 8 cores (`doc/runtime.md`).

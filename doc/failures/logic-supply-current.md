@@ -8,4 +8,4 @@ Fix: `rtl/trovco_test_count.sv` stops each test counter's clock outside test mod
 
 The routed netlist with its SPEF then drew 95.66 uA at the same ring rates, so the channel with its routed logic came to 526.6 uA. The 18 registers on each ring clock drew about 1.8 uW each from their clock pins, and each ring clock's CTS tree 25 uW.
 
-Fix: each ring counter keeps only its two low bits on the ring clock, and its upper six bits and the start synchroniser run on gated copies of it (`rtl/trovco_ring_count.sv`, `doc/logic.md`). CTS builds no tree for the ring clocks, and `flow/post_cts.tcl` puts one clkbuf_2 at each ring clock pin and each gate output (`doc/failures/flow-ring-clock-buffers.md`). The routed logic then drew 50.41 uA and the synthesised 40.46 uA, so the channel draws 481.3 uA with its routed logic and 471.4 uA in the row (`doc/flow.md`, levels at tt in the clean-clone CI of 2026-12-23).
+Fix: each ring counter keeps only its two low bits on the ring clock, and its upper six bits and the start synchroniser run on gated copies of it (`rtl/trovco_ring_count.sv`, `doc/logic.md`). CTS builds no tree for the ring clocks, and `flow/post_cts.tcl` puts one clkbuf_2 at each ring clock pin and each gate output (`doc/failures/flow-ring-clock-buffers.md`). At the ring rates of the levels bench at tt the routed logic then drew 50.41 uA and the synthesised 40.46 uA, and the levels bench read 471.4 uA (`tclsh scripts/logicpower.tcl` on both netlists and `signoff sim signoff/trovco.toml levels --corner tt`, 2026-12-22, with the earlier 33-device sampler, `doc/flow.md`). The channel with its routed logic so came to 481.3 uA. The row's present figure is in `doc/datasheet.md`.

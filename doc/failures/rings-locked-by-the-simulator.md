@@ -13,4 +13,4 @@ We searched the settings with the `smallinput` bench at tt (`signoff sim` on a c
 | gear, 2e-3, 2 ns, `xtrtol=7` | 0 | 0 | 12.3 |
 | gear, 2e-3, 1 ns, `xtrtol=7` | 4 | 22 | 12.1 |
 
-The CPU figures were taken on a machine running six other simulations. Gear at `reltol=2e-3` with a 1 ns step was the cheapest setting that held the relative phase on that circuit, and the whole-channel decks first moved to it. Once the drawn ring, the native mirror and the complementary sampler were in, the same setting locked the rings again. In a `signoff run` on a clean clone (2026-12-22, stopped once this was seen), the supply bench on gear read zero-input offsets under 0.01 count a sample in all eight mismatch samples at tt, where its converged run reads -0.37 count (-54 kHz) for the second sample. Every whole-channel deck (levels, ramp, testmode, smallinput) and the zero-input runs of the supply bench now take the trapezoidal rule at the default `reltol=1e-3` with steps of at most 0.2 ns, the setting that read 4 and 22 counts above and agreed with `reltol=1e-4` and 0.05 ns. On the first circuit it cost 12% more CPU than gear at 2e-3. The full-scale runs of the supply bench, whose frequency difference is about 16 MHz and far from any lock, stay on gear at 1 ns. The rows `small_input` and `small_input_mismatch` hold this at every corner: each runs the rings and transconductor alone at these tolerances with clocked samplers, then the whole channel, and fails when the channel's count over 36 samples departs from the reference by more than 2 counts. Note how sharp the edge is. The lock range moved with the circuit, so a change that speeds the rings or sharpens their edges must be checked against these rows again.
+The CPU figures were taken on a machine running six other simulations. Gear at `reltol=2e-3` with a 1 ns step was the cheapest setting that held the relative phase on that circuit, and the whole-channel decks first moved to it. Once the drawn ring, the native mirror and the complementary sampler were in, the same setting locked the rings again. In a `signoff run` on a clean clone (2026-12-22, stopped once this was seen), the supply bench on gear read zero-input offsets under 0.01 count a sample in all eight mismatch samples at tt, where its converged run reads -0.37 count (-54 kHz) for the second sample. Every whole-channel deck then took the trapezoidal rule at the default `reltol=1e-3` with steps of at most 0.2 ns, the setting that read 4 and 22 counts above and agreed with `reltol=1e-4` and 0.05 ns, at 12% more CPU than gear on the first circuit. Now only the small-input decks and the zero-input runs of the supply bench keep 0.2 ns. The levels, agreement and ramp decks take 0.4 ns, where each of their figures stays within a tenth of its row's margin of the 0.2 ns run, the test-mode deck compares each ring with its own edges on gear at `reltol=5e-3` with 1 ns steps, and the supply bench's full-scale runs, whose rings are about 16 MHz apart and far from any lock, stay on gear at 1 ns. The rows `small_input` and `small_input_mismatch` hold the relative phase at every corner. Each compares the rings' frequency difference, read from interpolated crossings over three sample periods inside the whole-channel deck, with a reference run of the channel netlist without its logic at converged tolerances, and fails beyond 2 counts over 36 samples (8.1 kHz). The settings that once locked the rings read 3.28 counts at 0.1% of full scale and miss the row (`doc/failures/ci-cpu-time.md`). Note how sharp the edge is. The lock range moved with the circuit, so a change that speeds the rings or sharpens their edges must be checked against these rows again.
