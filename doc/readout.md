@@ -69,15 +69,15 @@ The deck writes its phases, outputs and sense nodes to `codes.txt` in its run fo
 
 ## Rates of the drawn ring
 
-The readout only ever sees the rates that its ring can run at. Its rate in use lies between about 0.6 f0, at the largest steering of the transconductor, and f_over, the rate at 200 uA of overload. The ring bench gives these with the extracted ring and its readout (`signoff sim signoff/trovco.toml ring --corner C --out build/sampler2/ring_C`, 2026-12-22).
+The readout only ever sees the rates that its ring can run at. Its rate in use lies between about 0.6 f0, at the largest steering of the transconductor, and f_over, the rate at 200 uA of overload. The ring bench gives these with the extracted ring and its readout (`signoff sim signoff/trovco.toml ring --corner tt,ss_cold,ff_hot --out build/exp/r27/ring`, 2026-12-23, 27-device samplers).
 
-| Corner | f0_mhz at 100 uA | 0.6 f0 | f_over_mhz at 200 uA | vring | CPU s |
-|---|---|---|---|---|---|
-| tt | 43.53 | 26.1 | 68.09 | 1.005 V | 70 |
-| ss_cold | 43.26 | 26.0 | 69.55 | 1.073 V | 54 |
-| ff_hot | 40.99 | 24.6 | 62.69 | 0.952 V | 73 |
+| Corner | f0_mhz at 100 uA | 0.6 f0 | f_over_mhz at 200 uA | vring |
+|---|---|---|---|---|
+| tt | 43.36 | 26.0 | 68.46 | 1.003 V |
+| ss_cold | 43.49 | 26.1 | 70.43 | 1.073 V |
+| ff_hot | 42.19 | 25.3 | 64.11 | 0.961 V |
 
-So the sampler bench is swept from 12.125 cycles a sample (24.8 MHz) to 33.125 cycles (67.8 MHz) at tt and ss_cold and to 30.125 cycles (61.7 MHz) at ff_hot. The 250 MHz that the bench once ran at (122.125 cycles) is 3.6 times the highest overload rate of any corner.
+So the sampler bench is swept from 12.125 cycles a sample (24.8 MHz) to 35.125 cycles (71.9 MHz) at tt and ss_cold and to 32.125 cycles (65.8 MHz) at ff_hot. The 250 MHz that the bench once ran at (122.125 cycles) is 3.5 times the highest overload rate of any corner.
 
 ## Source impedance
 
@@ -93,71 +93,60 @@ Phases in mid-transition on the ring moved by up to 16 mV at tt and 10 mV at ss_
 
 ## Results
 
-Every figure below is from the schematic netlists of saff and lvlshift, simulated by `signoff sim` on 2026-12-22 with ngspice 45 and the kit's combined models, with the source of 2.5 kOhm onto 140 fF.
+Every figure below is from the schematic netlists of saff and lvlshift (27-device sampler), simulated by `signoff sim` on 2026-12-23 with ngspice 45 and the kit's combined models, with the source of 2.5 kOhm onto 140 fF.
 
-The row `sampler_code` in `signoff/trovco.toml` holds `code_errors` at 0 at every corner, with 1 V phases at 49 MHz (24.125 cycles a sample) and edges of 1.1 stage delays. That is the case where the NMOS-only sampler read one bit late at ss_cold, and it lies inside the rates of the drawn ring at every corner. The row costs about 1.3 CPU minutes a corner.
+The row `sampler_code` in `signoff/trovco.toml` holds `code_errors` at 0 at every corner, with 1 V phases at 49 MHz (24.125 cycles a sample) and edges of 1.1 stage delays. That is the case where the NMOS-only sampler read one bit late at ss_cold, and it lies inside the rates of the drawn ring at every corner.
 
 ```
-signoff sim signoff/trovco.toml sampler --corner tt,ff_hot --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/sampler2/row3
-signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 --out build/sampler2/cal2_ss
+signoff sim signoff/trovco.toml sampler --corner tt,ss_cold,ff_hot --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/exp/r27/row
 ```
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code_errors | 0 | 0 | 0 |
 | code_bits_checked | 56 | 56 | 56 |
-| t_decide_ns | 0.149 | 0.322 | 0.101 |
-| t_resolve_ns | 0.149 | 0.322 | 0.101 |
+| t_decide_ns | 0.136 | 0.270 | 0.099 |
 | ck_duty_pct | 46.9 | 45.7 | 48.0 |
-| ck_swing_pct | 104.9 | 103.1 | 112.9 |
+| ck_swing_pct | 104.9 | 103.6 | 112.9 |
 | ck_rise_delay_ns | 1.17 | 1.73 | 0.76 |
 | ck_fall_delay_ns | 0.52 | 0.89 | 0.33 |
-| idd_ua | 9.83 | 5.72 | 20.5 |
-| idd_saff_ua | 0.93 | 0.82 | 2.10 |
+| idd_ua | 9.45 | 5.34 | 18.90 |
+| idd_saff_ua | 0.55 | 0.44 | 0.70 |
 | c_phase_min_ff | 22.91 | 20.59 | 24.85 |
 | c_phase_max_ff | 23.74 | 21.05 | 27.15 |
-| c_phase_reset_min_ff | 21.47 | 19.29 | 23.35 |
-| c_phase_reset_max_ff | 22.30 | 19.75 | 25.67 |
-| kick_mv | 16.5 | 12.9 | 21.1 |
-| CPU s | 77 | 75 | 76 |
+| c_phase_reset_min_ff | 18.97 | 17.90 | 19.60 |
+| c_phase_reset_max_ff | 19.83 | 18.36 | 21.96 |
+| kick_mv | 15.8 | 12.1 | 19.5 |
 
-CK runs 3 to 13% beyond the rails, which is the overshoot of its last inverter into 5 fF. The PMOS input pair adds about 3.4 fF to every phase at tt, equally. With it the samplers' dynamic current rose from 0.56 to 0.97 uA a readout at tt (0.8 V phases at 98.56 MHz with the earlier 3 kOhm source, `--out build/sampler/new_tt_default`), which is about 0.8 uA more for the two readouts of the channel.
+CK runs 4 to 13% beyond the rails, which is the overshoot of its last inverter into 5 fF. With CLK high each phase carries the same load as with the 33-device sampler, but in reset it carries about 3 fF less, because the PMOS pair then has no source voltage and no channel. That load steps once a sample on every phase of both rings alike.
 
-The sweep over the rates of the drawn ring, swings of 0.5 and 1.1 V and edges of 1.1 and 2 stage delays reads 0 errors in every one of its 24 runs, with 54 or 56 bits checked in each:
+The sweep over the rates of the drawn ring, swings of 0.5 and 1.1 V and edges of 1.1 and 2 stage delays reads 0 errors in every one of its 24 runs, with 54 bits checked in each:
 
 ```
-signoff sim signoff/trovco.toml sampler --corner tt,ss_cold --at vring=0.5,1.1 --at cycles=12.125,33.125 --at edgestages=1.1,2 -j 2 --out build/sampler2/sweep_ttss
-signoff sim signoff/trovco.toml sampler --corner ff_hot --at vring=0.5,1.1 --at cycles=12.125,30.125 --at edgestages=1.1,2 -j 2 --out build/sampler2/sweep_ff
+signoff sim signoff/trovco.toml sampler --corner tt,ss_cold --at vring=0.5,1.1 --at cycles=12.125,35.125 --at edgestages=1.1,2 -j 2 --out build/exp/r27/sweep_ttss
+signoff sim signoff/trovco.toml sampler --corner ff_hot --at vring=0.5,1.1 --at cycles=12.125,32.125 --at edgestages=1.1,2 -j 2 --out build/exp/r27/sweep_ff
 ```
 
 | Swing | Edges (stages) | Ring rate | code_errors | t_decide_ns | t_resolve_ns |
 |---|---|---|---|---|---|
-| 0.5 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.099, 0.128, 0.086 | 0.142, 0.185, 0.130 |
-| 0.5 V | 2 | 24.8 MHz | 0, 0, 0 | 0.102, 0.126, 0.088 | 0.121, 0.149, 0.103 |
-| 1.1 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.125, 0.244, 0.089 | 0.178, 0.308, 0.128 |
-| 1.1 V | 2 | 24.8 MHz | 0, 0, 0 | 0.121, 0.260, 0.087 | 0.138, 0.299, 0.102 |
-| 0.5 V | 1.1 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.118, 0.161, 0.088 | 0.118, 0.161, 0.111 |
-| 0.5 V | 2 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.102, 0.122, 0.088 | 0.131, 0.228, 0.106 |
-| 1.1 V | 1.1 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.149, 0.291, 0.087 | 0.149, 0.291, 0.116 |
-| 1.1 V | 2 | 67.8 MHz (61.7 at ff_hot) | 0, 0, 0 | 0.120, 0.243, 0.085 | 0.152, 0.314, 0.103 |
+| 0.5 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.099, 0.128, 0.084 | 0.138, 0.183, 0.115 |
+| 0.5 V | 2 | 24.8 MHz | 0, 0, 0 | 0.102, 0.128, 0.087 | 0.120, 0.151, 0.100 |
+| 1.1 V | 1.1 | 24.8 MHz | 0, 0, 0 | 0.120, 0.197, 0.088 | 0.165, 0.248, 0.116 |
+| 1.1 V | 2 | 24.8 MHz | 0, 0, 0 | 0.119, 0.227, 0.088 | 0.133, 0.272, 0.101 |
+| 0.5 V | 1.1 | 71.9 MHz (65.8 at ff_hot) | 0, 0, 0 | 0.103, 0.127, 0.088 | 0.125, 0.192, 0.106 |
+| 0.5 V | 2 | 71.9 MHz (65.8 at ff_hot) | 0, 0, 0 | 0.099, 0.125, 0.088 | 0.145, 0.180, 0.098 |
+| 1.1 V | 1.1 | 71.9 MHz (65.8 at ff_hot) | 0, 0, 0 | 0.121, 0.216, 0.089 | 0.154, 0.283, 0.107 |
+| 1.1 V | 2 | 71.9 MHz (65.8 at ff_hot) | 0, 0, 0 | 0.117, 0.233, 0.090 | 0.149, 0.261, 0.097 |
 
-Each cell gives tt, ss_cold and ff_hot in that order.
+Each cell gives tt, ss_cold and ff_hot in that order. The slowest counted decision is 0.23 ns, at ss_cold with 1.1 V phases and 2-stage edges, against 0.29 ns for the 33-device sampler, so no decision comes late at any rate the drawn ring reaches. The row keeps its one case.
 
-The slowest counted decision is 0.29 ns, at ss_cold with 1.1 V phases at 67.8 MHz and 1.1-stage edges. The runs took 46 to 117 CPU seconds each (29 CPU minutes in all), the longest at the highest rate with the sharpest edges, so the row keeps its one case.
-
-At 250 MHz (122.125 cycles a sample), which no corner of the ring reaches, the bench still reads one wrong bit at ss_cold with 1.1 V phases and 2-stage edges, now with the new source (157 CPU seconds):
-
-```
-signoff sim signoff/trovco.toml sampler --corner ss_cold --at vring=1.1 --at cycles=122.125 --at edgestages=2 --out build/sampler2/fast_ss
-```
-
-Sampler 5 read 0 with its phases 251 mV apart at the edge, and decided 0.27 ns after it. At that rate the difference of two adjacent phases changes by 3.9 mV a picosecond, so 251 mV is 65 ps, as with the 3 kOhm source. The sampler takes its decision on the phases as they stand some 65 ps after the CLKS midpoint at ss_cold, and the kick plays no part. That aperture delay is 0.23 of a state at 250 MHz but only 0.06 of a state at the ring's highest rate of 69.5 MHz, where the sweep reads no error.
+The 33-device sampler read one bit wrong at 250 MHz (122.125 cycles a sample) at ss_cold, 251 mV or 65 ps from its crossing: it decided on the phases as they stood about 65 ps after the CLKS midpoint. That aperture delay is 0.23 of a state at 250 MHz but only 0.06 of a state at the ring's highest rate. The 27-device sampler was not run at 250 MHz.
 
 ## Limits
 
 With a 0.5 V swing at ss_cold the level shifter still gives a clean CK near 45% duty, but its edges come more than 4 ns after the crossings at 98.56 MHz. That is beyond the lag of 4/14 of a ring period that the count alignment in `doc/logic.md` accepts. The drawn ring runs with about 1.07 V of swing at ss_cold, where the delays are under 2 ns.
 
-The drawn ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. The NMOS-only sampler decided late at a bottom crossing at ss_cold, and the PMOS pair now decides those bits (`doc/failures/saff-bottom-crossing.md`). A band of 44 mV near a bottom crossing at ss_cold, in which decisions seemed to go back and forth, came from the offset bench's 200 ps time step and not from the cell (see Offsets and `doc/failures/saff-bottom-band.md`). The channel decks also bound their steps at 200 ps, so a sampler there may read a bit wrongly within a few tens of millivolts of a crossing. That moves one sample's state by one at most, and the next difference takes it back.
+The drawn ring has sharp edges, so adjacent phases cross near the top and the bottom of the swing rather than in the middle. The NMOS-only sampler decided late at a bottom crossing at ss_cold, and the PMOS pair now decides those bits (`doc/failures/saff-bottom-crossing.md`). A band of 44 mV near a bottom crossing at ss_cold, in which decisions seemed to go back and forth, came from the offset bench's 200 ps time step and not from the cell (see Offsets and `doc/failures/saff-bottom-band.md`). The whole-channel decks bound their steps at 0.2 or 0.4 ns, so a sampler there may read a bit wrongly within a few tens of millivolts of a crossing. That moves one sample's state by one at most, and the next difference takes it back.
 
 ## Offsets
 
@@ -190,25 +179,38 @@ signoff sim build/sampler2/offset.toml sampler_offset --corner tt --samples 4 --
 signoff sim build/sampler2/offset.toml sampler_offset --corner tt --samples 8 --at depth=0.95 -j 1 --out build/sampler2/off_s8
 ```
 
+## Samplers held in reset in the supply bench
+
+The supply bench (row `supply_sensitivity`) holds every sampler in reset and keeps only the devices that a sampler in reset shows its inputs: the tail, both input pairs and the resets of DP and DN (`scripts/idleview.tcl`). A clocked sampler kicks its phases once a sample by an amount that scales with VDD, so the row's figure was compared once with clocked samplers: the real `channel` with CLKS running at 2.048 MHz, its amplitude following the supply of each transient. The samplers come last in the channel's instance order, so both decks draw the same mismatch values for the transconductor and the rings. Both ran at tt with two mismatch samples on 2026-12-23 (`signoff sim signoff/trovco.toml supply --corner tt --samples 2` and the same bench on a scratch deck with clocked samplers, `build/exp/supplyclk`).
+
+| Figure | Sample 1, reset | Sample 1, clocked | Sample 2, reset | Sample 2, clocked |
+|---|---|---|---|---|
+| zero-input difference at 1.62 V (kHz) | 50.85 | 53.71 | -19.03 | -10.88 |
+| zero-input difference at 1.98 V (kHz) | 50.25 | 54.51 | -22.28 | -12.98 |
+| full-scale deviation (MHz) | 16.245 | 15.976 | 16.134 | 15.847 |
+| `shift_pct` | 0.0037% | 0.0050% | 0.0202% | 0.0133% |
+
+The clocked decks also read the difference over 24 periods from 0.2 us, more than two sample periods, which gives a shift of 0.0079% and 0.0236%. The two views differ by at most 0.01% of the full-scale deviation, a hundredth of the row's margin, so the row stays with the samplers held in reset. The clocked samplers slow both rings alike and take 1.7% off the full-scale deviation.
+
 ## Crossings
 
-The crossings of the specification's ranges are in `signoff/crossings/trovco_crossings.toml`, which adds ten corners to `signoff/trovco.toml`. The sampler bench ran once at the row's case at each of them:
+The crossings of the specification's ranges are in `signoff/crossings/trovco_crossings.toml`, which adds ten corners to `signoff/trovco.toml`. The sampler bench ran once at the row's case at each of them (2026-12-23, 27-device sampler):
 
 ```
-signoff sim signoff/crossings/trovco_crossings.toml sampler --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/sampler2/crossings
+signoff sim signoff/crossings/trovco_crossings.toml sampler --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh --at vring=1.0 --at cycles=24.125 --at edgestages=1.1 -j 2 --out build/exp/r27/crossings
 ```
 
-| Crossing | Process, supply, temperature, passives | code_errors | t_decide_ns | t_resolve_ns | CPU s |
-|---|---|---|---|---|---|
-| ss_cold_nom | ss, 1.62 V, -40 C, typical | 0 | 0.322 | 0.322 | 81 |
-| ff_hot_low | ff, 1.62 V, 125 C, low | 0 | 0.159 | 0.159 | 83 |
-| sf_cold | sf, 1.62 V, -40 C, typical | 0 | 0.241 | 0.241 | 75 |
-| fs_cold | fs, 1.62 V, -40 C, typical | 0 | 0.224 | 0.224 | 74 |
-| sf_hot | sf, 1.62 V, 125 C, typical | 0 | 0.180 | 0.180 | 73 |
-| fs_hot | fs, 1.62 V, 125 C, typical | 0 | 0.230 | 0.230 | 69 |
-| ss_cold_rclow | ss, 1.62 V, -40 C, low | 0 | 0.322 | 0.322 | 91 |
-| ff_hot_rchigh | ff, 1.62 V, 125 C, high | 0 | 0.159 | 0.159 | 82 |
-| tt_rclow | tt, 1.8 V, 27 C, low | 0 | 0.149 | 0.149 | 84 |
-| tt_rchigh | tt, 1.8 V, 27 C, high | 0 | 0.149 | 0.149 | 91 |
+| Crossing | Process, supply, temperature, passives | code_errors | t_decide_ns |
+|---|---|---|---|
+| ss_cold_nom | ss, 1.62 V, -40 C, typical | 0 | 0.270 |
+| ff_hot_low | ff, 1.62 V, 125 C, low | 0 | 0.144 |
+| sf_cold | sf, 1.62 V, -40 C, typical | 0 | 0.175 |
+| fs_cold | fs, 1.62 V, -40 C, typical | 0 | 0.187 |
+| sf_hot | sf, 1.62 V, 125 C, typical | 0 | 0.170 |
+| fs_hot | fs, 1.62 V, 125 C, typical | 0 | 0.205 |
+| ss_cold_rclow | ss, 1.62 V, -40 C, low | 0 | 0.270 |
+| ff_hot_rchigh | ff, 1.62 V, 125 C, high | 0 | 0.144 |
+| tt_rclow | tt, 1.8 V, 27 C, low | 0 | 0.136 |
+| tt_rchigh | tt, 1.8 V, 27 C, high | 0 | 0.136 |
 
-Every crossing reads 0 errors in 56 bits. The readout and its bench hold no kit resistor or capacitor, so each passive crossing reads exactly as its transistor corner does. The slowest decision, 0.32 ns at ss and -40 C, is the one of ss_cold.
+Every crossing reads 0 errors in 56 bits. The readout and its bench hold no kit resistor or capacitor, so each passive crossing reads exactly as its transistor corner does. The slowest decision, 0.27 ns at ss and -40 C, is the one of ss_cold.
