@@ -48,9 +48,14 @@ if {[catch {
     set transistor [dict get [levels::analyse $counts [llength $fractions] $settling $measured] means]
 
     # Model: this corner's curves, the transconductor's own noise, one run a level
-    set gm [curves::transconductor $folder]
-    lassign [curves::span $gm $curves::full_scale] low high
-    set ring [curves::ring $folder $low $high]
+    # as the model bench does: ring points placed from a first sweep, then the sinks'
+    # drains at the ring's own voltage at rest
+    set first [curves::transconductor $folder]
+    lassign [curves::span $first $curves::full_scale] low high
+    set points [curves::ring_points $folder $low $high]
+    set ring [dict get $points table]
+    set gm [curves::transconductor $folder [curves::ring_voltage $points [dict get $first rest]]]
+    curves::same_transfer $first $gm
     set density [expr {pow([dict get $gm irn_uvrms] * 1e-6, 2) / ([lindex $band 1] - [lindex $band 0])}]
     set parameters [file join $folder model_params.txt]
     curves::write_parameters $parameters $gm $ring $density

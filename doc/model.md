@@ -8,7 +8,7 @@ The differential input v = INP - INN and an input-referred noise n set the drain
 
     I_P = G_P(v + n)    I_N = G_N(v + n)    f_P = F(I_P)    f_N = F(I_N)
 
-G_P and G_N are the DC transfer of the transconductor into the two mirror diodes, with straight lines between the points of a 1 mV sweep. Ring P takes the INN device's drain, so I_P rises with v and OUT = P - N follows INP - INN. F is a least-squares polynomial of degree 4 in the current, fitted to nine ring points, and the model stops if a current leaves the range of the points. Straight lines between the ring points would put a kink at each point and turn the slight bend of F into harmonics of their own.
+G_P and G_N are the DC transfer of the transconductor into the two mirror diodes, with straight lines between the points of a 1 mV sweep. Ring P takes the INN device's drain, so I_P rises with v and OUT = P - N follows INP - INN. F is a least-squares polynomial of degree 4 in the current, fitted to seven ring points, and the model stops if a current leaves the range of the points. Straight lines between the ring points would put a kink at each point and turn the slight bend of F into harmonics of their own.
 
 Each ring's phase, in cycles, is integrated exactly between input steps of a quarter sample period (122 ns):
 
@@ -62,7 +62,39 @@ The model's THD is the sum of the pair's compression and the bend of F, and the 
 
 `scripts/linearity_sweep.tcl` runs that bench and the `model` bench at each corner of `LINEARITY_CORNERS` (tt, ss_cold and ff_hot by default) through `signoff sim`, two runs at a time, with the output under `build/linearity/`. It prints one table row a corner and fails if the model's THD and the sweep's differ by more than 3 dB at any corner. The bench `linearity_fine` of the same configuration runs the sweep at 0.05 ns steps, to show that 0.1 ns has converged. It costs about 30 CPU minutes at a corner and has not been run yet. What stands for it is a single ring at tt, which at 0.1 ns read 1 kHz above a run at 0.05 ns and held its frequency over four sample periods within 0.3 kHz, and the sweep's own fit, whose residuals stay near 0.1 kHz.
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from one `make linearity` on 2026-12-23 (08:31 to 09:01 UTC, two runs at a time on a machine running other simulations), with the ring extracted from its layout (capacitance only) and every other block from its schematic. It took 46.4 CPU minutes and 31.2 minutes of wall time, from `/usr/bin/time` around `make linearity`. CPU is what each bench prints as `cpu_s`, its own time and that of every simulation it ran.
+
+| Corner | Model SNDR (dB) | Model SNR (dB) | Model THD (dB) | Sweep THD (dB) | Model less sweep (dB) | Model ring fit, rms and worst (kHz) | Sweep fit, rms and worst (kHz) | CPU, model and sweep (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 73.72 | 79.84 | -74.94 | -75.33 | 0.40 | 0.124, 0.222 | 0.120, 0.193 | 5.0, 10.3 |
+| ss_cold | 76.59 | 80.11 | -79.15 | -80.90 | 1.75 | 0.076, 0.136 | 0.015, 0.024 | 5.1, 10.3 |
+| ff_hot | 72.62 | 78.51 | -73.91 | -73.57 | -0.34 | 0.036, 0.064 | 0.081, 0.119 | 5.2, 10.6 |
+
+The sweep's HD3 equals its THD to within 0.001 dB at every corner, because the even harmonics cancel between the two identical sides. The model's own static curve gives THD within 0.04 dB of its spectrum (`static_thd_db` -74.93, -79.13 and -73.95 dB), so the model adds no distortion of its own and any difference lies in its curves. The model and the sweep agree within 1.75 dB, against 3 dB allowed. The sndr row (at least 56 dB) is met at all three corners and the stretch row (66 dB at tt) at tt.
+
+| Figure of the `model` bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `gain_counts_per_mv` | 0.5642 | 0.5998 | 0.4684 |
+| `rest_p_mhz`, `rest_n_mhz` | 43.212 | 33.866 | 53.437 |
+| `rest_current_ua` | 99.24 | 70.66 | 146.64 |
+| `ring_low_ua` to `ring_high_ua` | 82.4 to 116.0 | 55.7 to 85.6 | 127.8 to 165.5 |
+| `ring_slope_khz_per_ua` | 290.9 | 346.3 | 215.9 |
+| `vring_v` | 1.0017 | 1.0158 | 1.0568 |
+| `irn_uvrms` | 6.17 | 6.17 | 6.18 |
+| `ring_uvrms` (estimate) | 2.24 | 1.79 | 4.04 |
+| `noise_uvrms` | 6.56 | 6.43 | 7.38 |
+
+Note that the samplers' netlist changed under this run. The sweep ran with the sampler of 08:31 and the `model` bench with that of 08:46, whose output stage gained a buffer while its input devices stayed the same. The rest frequencies of the two halves agree within 1.5 kHz at every corner (43.2135 against 43.2120 MHz at tt), so the rings hardly see the change, but the table should be run again on one netlist. An earlier sweep at tt alone, on the sampler of 07:40, read -75.39 dB (`signoff sim benches/linearity.toml linearity --corner tt`, 14.3 CPU minutes), and a `model` run at tt on the same sampler read -74.62 dB (`signoff sim signoff/trovco.toml model --corner tt`, 5.1 CPU minutes).
+
+The bench costs about 5 CPU minutes a run, about twice the 2.5 minutes aimed at, so its six runs in a whole sign-off take about 30. Of a run at tt, the seven ring points take 235 s, the phase-noise estimate 55 s, the Verilator build 10 s, and the model run, the two DC sweeps and the FFT a few seconds each. The ring points are what the accuracy costs, since each needs its own start from the operating point, four sample periods and 0.1 ns steps (`doc/failures/model-ring-points.md`).
+
+Before these changes the model's THD read -75.9 dB at tt with ring points over one sample period (`signoff sim signoff/trovco.toml model --corner tt`, 2026-12-23, on the sampler of the commit before, 5.4 CPU minutes), and points read on gear in one staircase run read -90.9 dB, 15.5 dB off the sweep. With the present points the model lands within 1.75 dB of it.
+
+### Coarser pulse grid for the ring noise
+
+The ring-noise share now uses a pulse grid of 48 points a cycle with every 12th pulsed (32 pulses), against the noise bench's 96 points with every 16th (38 pulses). On the same ring at tt (99.24 uA, 43.18 MHz, 2026-12-23) the estimate read 2.43 uVrms in 60 CPU seconds against 2.10 uVrms in 91. Put into the model with the same curves and seed, the two gave SNDR 79.25 and 79.35 dB, a difference of 0.10 dB. The noise bench keeps its own grid, and with its rails at the ring's voltage it read `irn_uvrms` 6.1688, `vring_v` 1.0016, `ring_uvrms` 2.1406 and `irn_total_uvrms` 6.5296 at tt (`signoff sim signoff/trovco.toml noise --corner tt`, 2026-12-23, 1.5 CPU minutes), against 6.17 and 6.52 in the CI run of 2026-12-23, whose rails sat at VDD - 0.8 V.
 
 ## SNDR against input level
 

@@ -4,20 +4,13 @@ Each side has one current-starved ring of seven cascode stages, `spice/ring.spic
 
 A stage (`xschem/ring_stage.sch`) is an inner inverter between an outer PMOS and an outer NMOS. The outer PMOS is gated from the previous stage's node between its NMOS devices, and the outer NMOS from the previous stage's node between its PMOS devices. Both outer devices are on except near a transition, so the inner inverter drives only the next stage's inner gates, about half the load of a plain inverter of the same area (Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells, Section 2.2.1). All four devices are low-threshold and 25/0.8 um, 80 um2 a stage. The first cut used 10/2 um and left the sink only 0.23 V (see `doc/failures/ring-stage-too-weak.md`).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Rest frequency at 100 uA, `f0_mhz` | 43.24 MHz | 43.39 MHz | 42.05 MHz |
-| Ring voltage VDD - RL, `vring` | 1.004 V | 1.073 V | 0.961 V |
-| Sink current, `isink_ua` | 100.74 uA | 100.21 uA | 106.98 uA |
-| Frequency at 200 uA, `f_over_mhz` | 68.20 MHz | 70.13 MHz | 63.78 MHz |
-
-The figures come from `signoff sim signoff/trovco.toml ring --corner CORNER` on the extracted ring (capacitance only) on 2026-12-22, with each phase loaded by its readout (two sampler inputs, one level-shifter or dummy gate and 10 fF). The schematic's figures stand beside them in the Layout section. The rest frequency barely moves over the corners because the ring voltage adjusts to carry the sink's current, and the phase load is set by the same gate oxide at every corner. The frequency grows less than the current, 1.6 times for twice the current at tt, because Vring rises with it. That curvature is one of the two sources of distortion that the model will take from these benches.
+The ring bench (`benches/ring.sp`, row `ring_rest_frequency`) runs the extracted ring (capacitance only) with each phase loaded by its readout (two sampler inputs, one level-shifter or dummy gate and 10 fF) and prints the rest frequency at 100 uA, the ring voltage VDD - RL, the sink current and the frequency at 200 uA. The datasheet gives its figures at every corner. With the 27-device samplers the rest frequency reads 43.36, 43.49 and 42.19 MHz at tt, ss_cold and ff_hot (`signoff sim signoff/trovco.toml ring --corner tt,ss_cold,ff_hot --out build/exp/r27/ring`, 2026-12-23), within 0.3% of what it read with the 33-device samplers, whose input gates the ring sees in the same sizes. The rest frequency barely moves over the corners because the ring voltage adjusts to carry the sink's current, and the phase load is set by the same gate oxide at every corner. The frequency grows less than the current, 1.6 times for twice the current at tt, because Vring rises with it. That curvature is one of the two sources of distortion that the model takes from these benches.
 
 ## Plain ring for comparison
 
 The datasheet compares the cascode ring with a plain current-starved ring of equal gate area at equal current. The plain stage (`xschem/plain_stage.sch`) is one inverter of a 50/0.8 um pfet_01v8_lvt and a 50/0.8 um nfet_01v8_lvt, 40 um2 each and so 80 um2 a stage, at the L of the cascode stage. `spice/plain_ring.spice` chains seven of them between VDD and RL and starves them with the same `ring_mirror`, and every phase carries the channel's readout exactly as in the ring bench. The plain ring is never drawn, so it keeps estimated wire loads of 3 fF a phase and 5 fF on RL, the values the cascode stage carried before its layout.
 
-A plain inverter drives the full 80 um2 of the next stage, while a cascode stage drives only its neighbour's inner pair of 40 um2, because the outer devices sit on the slow P and N nodes (Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells, Section 2.2.2). The reference finds the cascode ring 1.9 times faster (Section 3.2), but here the gain is smaller. The readout hangs the same fixed load on both rings, and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive. At 100 uA and tt the plain ring runs at 40.26 MHz against 43.53 MHz for the extracted cascode ring and 49.94 MHz for its schematic.
+A plain inverter drives the full 80 um2 of the next stage, while a cascode stage drives only its neighbour's inner pair of 40 um2, because the outer devices sit on the slow P and N nodes (Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells, Section 2.2.2). The reference finds the cascode ring 1.9 times faster (Section 3.2), but here the gain is smaller. The readout hangs the same fixed load on both rings, and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive. The comparison below gives the figures.
 
 ## Phase-noise estimate
 
@@ -34,35 +27,28 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The flicker term treats each device's 1/f noise as a stationary source whose amplitude follows the device's bias around the cycle, which is the usual assumption and a second reason to call the figures estimates. The pulses and the noise come from stage 0 only, whose phase carries the level shifter where most others carry a dummy gate. The mirror is not pulsed, because its noise is a current into RL and is already counted in the transconductor's noise. On the schematic at tt, with the wire loads it then carried, a grid of 192 points with 154 pulses moved the 1 MHz frequency noise by 2% and the audio-band figure by 3% from the 96-point grid with 60 pulses, and a 96-point grid with 97 pulses by 8% and 5%, so the grid is good to about 0.4 dB (`doc/failures/ring-isf-simulator-floor.md` has the history). A pulse's phase shift still drifts by about 5% of its size during the third cycle, as RL recovers, so the shift read two cycles on may be a few percent short.
 
-`benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. The table comes from `signoff sim signoff/trovco.toml ringcmp --corner CORNER`, run on 2026-12-22, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic. All phase-noise figures are estimates.
+`benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. Both rings carry the 27-device readout. The table comes from two runs on 2026-12-23: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot`, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic, and the same with `--schematic`, with both rings as schematics. All phase-noise figures are estimates.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cascode ring rest frequency, `cascode_f0_mhz` (extracted) | 43.53 MHz | 43.27 MHz | 40.99 MHz |
-| Plain ring rest frequency, `plain_f0_mhz` (schematic) | 40.26 MHz | 38.69 MHz | 37.30 MHz |
-| Cascode ring L at 1 MHz, `cascode_pn_1mhz_dbc` (estimate) | -130.2 dBc/Hz | -131.1 dBc/Hz | -126.8 dBc/Hz |
-| Plain ring L at 1 MHz, `plain_pn_1mhz_dbc` (estimate) | -126.9 dBc/Hz | -127.0 dBc/Hz | -126.0 dBc/Hz |
-| Cascode ring L at 10 kHz, `cascode_pn_10khz_dbc` (estimate) | -88.4 dBc/Hz | -89.9 dBc/Hz | -86.4 dBc/Hz |
-| Plain ring L at 10 kHz, `plain_pn_10khz_dbc` (estimate) | -86.4 dBc/Hz | -85.7 dBc/Hz | -85.7 dBc/Hz |
-| Cascode ring frequency noise, 20 Hz to 20 kHz, `cascode_band_fm_hz` (estimate) | 114.7 Hz, 2.64 ppm | 93.5 Hz, 2.16 ppm | 114.1 Hz, 2.78 ppm |
-| Plain ring frequency noise, 20 Hz to 20 kHz, `plain_band_fm_hz` (estimate) | 114.2 Hz, 2.84 ppm | 123.5 Hz, 3.19 ppm | 121.6 Hz, 3.26 ppm |
+| Cascode ring rest frequency, extracted | 43.36 MHz | 43.49 MHz | 42.19 MHz |
+| Cascode ring rest frequency, schematic | 49.82 MHz | 50.59 MHz | 47.56 MHz |
+| Plain ring rest frequency, schematic | 39.64 MHz | 38.42 MHz | 38.18 MHz |
+| Lead of the extracted cascode ring over the plain ring | 9.4% | 13.2% | 10.5% |
+| Lead of the cascode schematic over the plain ring | 25.7% | 31.7% | 24.6% |
+| L at 1 MHz, extracted cascode / schematic cascode / plain (estimate) | -126.9 / -125.4 / -127.1 dBc/Hz | -128.2 / -118.9 / -128.7 dBc/Hz | -126.8 / -125.9 / -126.0 dBc/Hz |
+| L at 10 kHz, the same three (estimate) | -86.4 / -84.9 / -86.5 dBc/Hz | -86.6 / -78.3 / -87.0 dBc/Hz | -86.5 / -85.5 / -85.7 dBc/Hz |
+| Frequency noise, 20 Hz to 20 kHz, the same three (estimate) | 2.53 / 2.62 / 2.84 ppm | 3.02 / 5.62 / 2.86 ppm | 2.63 / 2.71 / 3.23 ppm |
 
-At equal gate area and current the cascode ring runs 8 to 12% faster than the plain ring, and its estimated phase noise is 0.8 to 4.1 dB lower at 1 MHz and 0.7 to 4.2 dB lower at 10 kHz. Measured against its own frequency, which is what the converter sees, its audio-band frequency noise is 7 to 32% lower. This agrees with the reference, which finds the cascode ring faster for similar thermal and flicker noise (Section 4). The device shares that the bench prints move between corners, but the two inner devices always carry most of the thermal term, and the inner NMOS and the outer NMOS, whose source sits on RL, most of the flicker term. The comparison of schematics alone is closer still. At tt the schematic of the cascode ring, which carries no wire load now that the ring is drawn, reads 49.94 MHz, -127.1 dBc/Hz at 1 MHz, -86.1 dBc/Hz at 10 kHz and 2.62 ppm over the audio band (`signoff sim signoff/trovco.toml ringcmp --corner tt --schematic`, 2026-12-22), against -126.9 dBc/Hz, -86.4 dBc/Hz and 2.84 ppm for the plain ring. The extracted ring is slower and about 3 dB quieter at 1 MHz. Its wiring adds 29 to 38 fF to every node, and more charge on a node makes it less sensitive to a pulse of a given size, which is the likely cause.
+At equal gate area and current the drawn cascode ring runs 9 to 13% faster than the plain ring, and the two schematics differ by 25 to 32%. The drawn ring's wiring adds 29 to 38 fF to every node, which takes away about half of the cascode cell's lead, and the plain ring, never drawn, carries only estimated wire loads. The reference finds the cascode ring 1.9 times faster (Section 3.2); here the readout hangs the same fixed load on both rings and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive.
+
+The noise estimates no longer favour the cascode ring as they did with the 33-device readout. At tt and ff_hot the drawn cascode ring and the plain ring lie within 0.8 dB of each other at 1 MHz and 10 kHz, and against its own frequency the cascode ring's audio-band noise is 11% and 19% lower. At ss_cold it is 5% higher (3.02 against 2.86 ppm). The schematic of the cascode ring at ss_cold reads 10 dB worse than either, which we have not traced; the estimate's pulses sit near the simulator's floor on the lighter nodes of the undrawn ring (`doc/failures/ring-isf-simulator-floor.md`), so that one figure is held in doubt. The device shares that the bench prints move between corners, but the two inner devices always carry most of the thermal term, and the inner NMOS and the outer NMOS, whose source sits on RL, most of the flicker term. The runs took 532 and 493 CPU seconds for three corners each.
 
 ## Ring share of the input noise
 
-The noise bench (`benches/noise.tcl`) first runs the transconductor's .noise deck, `benches/noise.sp`, whose `irn_uvrms` keeps its meaning (bias, switches, transconductor and both ring mirrors, sinks held at VDD - 0.8 V). The same deck prints the rest current of each mirror diode and, from a 1 kHz AC run, the differential gain of the two diode currents, d(I_DRN - I_DRP)/dVin. The bench then runs the cascode ring at the mean rest current, 5% below and above it for the slope df/dI, and takes the phase-noise estimate there with a coarser pulse grid (every 16th point, one either side of each PH0 edge and two at either end of each stretch where a device is off) to keep the bench short. The frequency gain is K = df/dI times the diode gain, the two rings are uncorrelated and alike, so the input-referred density is 2 S_f(f) / K^2, and the root of its integral from 20 Hz to 20 kHz is `ring_uvrms`. `irn_total_uvrms` is the root of the sum of the squares of `irn_uvrms` and `ring_uvrms`, and it stands in the stretch row `input_noise_with_ring`.
+The noise bench (`benches/noise.tcl`) first runs the transconductor's .noise deck, `benches/noise.sp`, whose `irn_uvrms` keeps its meaning (bias, switches, transconductor and both ring mirrors). The same deck prints the rest current of each mirror diode and, from a 1 kHz AC run, the differential gain of the two diode currents, d(I_DRN - I_DRP)/dVin. The bench then runs the cascode ring at the mean rest current, 5% below and above it for the slope df/dI, and takes the phase-noise estimate there with a coarser pulse grid (every 16th point, one either side of each PH0 edge and two at either end of each stretch where a device is off) to keep the bench short. The frequency gain is K = df/dI times the diode gain, the two rings are uncorrelated and alike, so the input-referred density is 2 S_f(f) / K^2, and the root of its integral from 20 Hz to 20 kHz is `ring_uvrms`. `irn_total_uvrms` is the root of the sum of the squares of `irn_uvrms` and `ring_uvrms`, and it stands in the stretch row `input_noise_with_ring`.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Transconductor and mirrors, `irn_uvrms` (.noise) | 7.70 uVrms | 6.99 uVrms | 8.78 uVrms |
-| Ring rest current, `ring_current_ua` | 99.24 uA | 70.66 uA | 146.64 uA |
-| Ring slope df/dI, `ring_slope_khz_per_ua` | 287.5 kHz/uA | 344.7 kHz/uA | 215.9 kHz/uA |
-| Frequency gain d(fP - fN)/dVin, `gain_mhz_per_v` | 80.68 MHz/V | 86.41 MHz/V | 67.51 MHz/V |
-| Both rings, input-referred, `ring_uvrms` (estimate) | 1.99 uVrms | 2.27 uVrms | 3.40 uVrms |
-| Total, `irn_total_uvrms` (estimate) | 7.96 uVrms | 7.35 uVrms | 9.41 uVrms |
-
-The figures come from `signoff sim signoff/trovco.toml noise --corner CORNER`, run on 2026-12-22, with the ring extracted and the other blocks schematic. The ring estimate replaces the 4 uVrms that was typed in before. It is largest at ff_hot, where the tails carry 147 uA, because the ring at 125 C and 147 uA makes more frequency noise while df/dI and the gain fall (the ring's frequency grows less than its current). The total there is 9.41 uVrms, under the 10 uVrms of the stretch row. Its flicker part dominates, so the coarser pulse grid of this bench matters less here than it would for the 1 MHz figure, which this bench does not print. One run takes 4 to 6 minutes of CPU (226 s at tt, 329 s at ss_cold, 238 s at ff_hot), and ringcmp takes 6 to 8 (379 s, 375 s and 485 s).
+The datasheet gives `irn_uvrms`, `ring_uvrms` and `irn_total_uvrms` at every corner from the sign-off run, and the bench also prints the rest current, df/dI, the frequency gain and the ring voltage it used. The ring's share is largest at ff_hot, where the tails carry 147 uA, because the ring at 125 C and 147 uA makes more frequency noise while df/dI and the gain fall (the ring's frequency grows less than its current). Its flicker part dominates, so the coarser pulse grid of this bench matters less here than it would for the 1 MHz figure, which this bench does not print. The sinks' drains sit at VDD minus the ring voltage that the bench's own ring runs read, not at a fixed VDD - 0.8 V.
 
 ## Layout
 
@@ -107,7 +93,7 @@ The table compares the ring bench (`benches/ring.sp`, with the channel's readout
 
 The supply shift (`supply_sensitivity`, zero-input differential rest frequency from 1.62 to 1.98 V in % of the full-scale deviation) read 0.046%, 0.074% and 0.026% at tt, ss_cold and ff_hot, worst of 8 mismatch samples, on the first schematic with its lvt mirror and estimated wire loads (`signoff run` of the first landing, 2026-12-21). On the extracted ring with the native mirror it reads 0.037% and 0.021% in the first two mismatch samples at tt (`signoff sim signoff/trovco.toml supply --corner tt --samples 2`, 2026-12-22); the eight samples at every corner are left to CI's `signoff run`.
 
-The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At ff_hot the sink carries 7% more than the diode, because the native device's drain current still rises with drain voltage at L = 25 um, and the sink sits at about 1.0 V while the diode sits at its VGS. At tt one run of the ring bench takes 52 s of CPU on the schematic and 63 s on the extracted ring.
+The table was made with the 33-device samplers; with the 27-device readout the schematic reads 49.82, 50.59 and 47.56 MHz and the extracted ring 43.36, 43.49 and 42.19 MHz (the ringcmp runs above). The drawn ring runs 11 to 14% slower than the schematic because of the wiring on its phases and internal nodes. The ring voltage hardly moves, since the sink still sets the current and the stages need the same overdrive to carry it. At ff_hot the sink carries 7% more than the diode, because the native device's drain current still rises with drain voltage at L = 25 um, and the sink sits at about 1.0 V while the diode sits at its VGS. At tt one run of the ring bench takes 52 s of CPU on the schematic and 63 s on the extracted ring.
 
 `signoff/ring.toml` cannot use the channel's readout, which is not drawn, so its bench `benches/ring_drawn.sp` hangs on each phase the readout's input gates (the NMOS and PMOS inputs of two samplers and one level-shifter or dummy gate) and 10 fF. On the extracted ring it reads 43.16 MHz at tt, 43.32 MHz at ss_cold and 41.95 MHz at ff_hot (`signoff run signoff/ring.toml`, 2026-12-22), against the specification's 12 MHz. One run takes 17 s of CPU at tt.
 
