@@ -153,25 +153,27 @@ The drawn ring has sharp edges, so adjacent phases cross near the top and the bo
 `benches/sampler_offset.sp` holds the seven phases of a readout at one level, `depth` below VDD, behind the same 2.5 kOhm and 140 fF as the unit bench, and ramps PH0, PH2, PH4 up and PH6 down by 150 mV against PH1, PH3, PH5 over 96 edges of a 25 MHz clock (3.1 mV an edge). Every sampler then sees its own slow ramp, and `benches/sampler.tcl offsets` finds its threshold. Where a sampler's decisions go back and forth before they settle, the threshold is the middle of that band, and the band's width is printed as `decision_band_mv_K`. The shift of a state boundary is the offset over the phase-difference change in one state, 2 Vring over the edge time in stages (1 V a state for a 1 V ring with 2-stage edges, the slowest in the bench's range). The bench prints `offset_mv_K`, `boundary_shift_states_K`, `decision_band_mv_K`, `boundary_shift_max_states` and `decision_band_max_mv`. It has no row, so a scratch configuration that includes `signoff/trovco.toml` and adds a print row on `sampler_offset.boundary_shift_max_states` with `samples = 4` runs it. The bottom crossing sits at depth 0.95 V and the top one at 0.15 V, the highest level at which a 150 mV ramp stays below VDD.
 
 ```
-signoff sim build/exp/offset.toml sampler_offset --corner tt,ss_cold,ff_hot --samples 4 --at depth=0.95,0.15 -j 3 --out build/exp/offsets
+signoff sim build/exp/offset.toml sampler_offset --corner tt,ss_cold,ff_hot --samples 4 --at depth=0.95,0.15 -j 2 --out build/exp/r27/offsets
 ```
 
 Here `build/exp/offset.toml` is such a scratch configuration, with the print row marked `stretch = true`. The bench bounds its time step at 50 ps. At 200 ps one step could cover a whole regeneration, and near the bottom crossing at ss_cold the samplers then read a band of 44 mV without mismatch and 75 to 134 mV with it, which 50 ps and 20 ps steps do not show (`doc/failures/saff-bottom-band.md`).
 
+The runs of 2026-12-23 with the 27-device sampler read:
+
 | Largest boundary shift (states) | Sample 1 | Sample 2 | Sample 3 | Sample 4 |
 |---|---|---|---|---|
-| tt, bottom | 0.031 | 0.022 | 0.034 | 0.037 |
-| tt, top | 0.053 | 0.047 | 0.037 | 0.112 (sampler 4) |
-| ss_cold, bottom | 0.084 | 0.034 | 0.053 | 0.100 |
-| ss_cold, top | 0.047 | 0.041 | 0.034 | 0.097 (sampler 4) |
-| ff_hot, bottom | 0.031 | 0.022 | 0.038 | 0.041 |
-| ff_hot, top | 0.084 | 0.066 | 0.047 | none: sampler 4 does not flip within 150 mV |
+| tt, bottom | 0.037 | 0.037 | 0.025 | 0.047 |
+| tt, top | 0.087 | 0.093 | 0.059 | 0.115 (sampler 3) |
+| ss_cold, bottom | 0.044 | 0.044 | 0.034 | 0.041 |
+| ss_cold, top | 0.078 | 0.081 | 0.053 | 0.109 (sampler 3) |
+| ff_hot, bottom | 0.046 | 0.047 | 0.028 | 0.053 |
+| ff_hot, top | 0.116 (sampler 4) | 0.143 (sampler 6) | 0.090 | none: sampler 3 does not flip within 150 mV |
 
-No sampler in any of the 24 runs read a band, so every threshold is a single edge of the ramp. The worst boundary shift is 0.053 of a state at tt, 0.100 at ss_cold and 0.084 at ff_hot, except for sample 4 at the top crossing, where sampler 4 sits at 112 mV (0.11 of a state) at tt, 97 mV at ss_cold and beyond 150 mV at ff_hot. With the 1.1-stage edges of the drawn ring a state is 1.8 V of phase difference, so the same offsets shift a boundary by about half as much. The runs of 2026-12-23 took 112 to 185 CPU seconds each (56 CPU minutes for all 24).
+No sampler in any of the 24 runs read a band, so every threshold is a single edge of the ramp. At the bottom crossing the worst boundary shift is 0.047, 0.044 and 0.053 of a state at tt, ss_cold and ff_hot, against 0.037, 0.100 and 0.041 with the 33-device sampler. At the top crossing it is 0.06 to 0.14 of a state, and in sample 4 at ff_hot one sampler does not flip within 150 mV, as one did with the 33-device sampler. A mismatch sample draws other values than before, because the cell holds other devices, so single samples do not compare. With the 1.1-stage edges of the drawn ring a state is 1.8 V of phase difference, so the same offsets shift a boundary by about half as much.
 
-One sampler in four samples carries 112 mV or more at the top crossing, which is several times the spread of the others (about 20 mV). In this bench all seven samplers sit at their thresholds at once and kick each other's inputs, which never happens on the ring, whose adjacent phases differ by the full swing except at one crossing at a time. This large offset at the top is not traced yet.
+The top crossing carries offsets several times those at the bottom, up to 143 mV in these samples. In this bench all seven samplers sit at their thresholds at once and kick each other's inputs, which never happens on the ring, whose adjacent phases differ by the full swing except at one crossing at a time. The large offsets at the top are not traced yet.
 
-Sampler 3 has no systematic offset. Without mismatch it reads 0.0 mV at both crossings at tt, and only samplers 0 and 1, whose phases also feed the level shifter and the trim device, read -3.5 and +3.1 mV at the bottom, about one step of the ramp. With the sources cut to 1 Ohm, the first four mismatch samples still put sampler 3 at 10.9 to 20.3 mV, so the bench's sources do not cause it either. Samples 5 to 8 put it at -24.0, -21.9 and +1.7 mV (the eighth stopped on sampler 4), so the 11 to 22 mV of the first four seeds was their draw. In `spice/readout.spice` samplers 2 to 5 see exactly the same loads, one sampler INP, one INN, 10 fF and a 4 um dummy gate on each input. These three runs used the bench as it was before the source change, with 3 kOhm alone and a 50 mV ramp over 64 edges (the first one with a 150 mV ramp, 4.7 mV an edge):
+Sampler 3 has no systematic offset. Without mismatch it reads 0.0 mV at both crossings at tt, and only samplers 0 and 1, whose phases also feed the level shifter and the trim device, read -3.5 and +3.1 mV at the bottom, about one step of the ramp. With the sources cut to 1 Ohm, the first four mismatch samples still put sampler 3 at 10.9 to 20.3 mV, so the bench's sources do not cause it either. Samples 5 to 8 put it at -24.0, -21.9 and +1.7 mV (the eighth stopped on sampler 4), so the 11 to 22 mV of the first four seeds was their draw. In `spice/readout.spice` samplers 2 to 5 see exactly the same loads, one sampler INP, one INN, 10 fF and a 4 um dummy gate on each input. These three runs used the 33-device sampler and the bench as it was before the source change, with 3 kOhm alone and a 50 mV ramp over 64 edges (the first one with a 150 mV ramp, 4.7 mV an edge):
 
 ```
 signoff sim signoff/trovco.toml sampler_offset --corner tt --at depth=0.95,0.05 --at rmax=150m -j 1 --out build/sampler2/off_nom
