@@ -1,7 +1,7 @@
 # ramp: moving-sum monotonicity of the whole channel over a slow full-scale ramp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {counts figures ramp runstats template} {
+foreach script {counts decks figures ramp runstats template} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -43,7 +43,6 @@ if {$last != $ramp_samples} {
 template::fill [file join $root spice logic.spice] [file join $folder logic.spice] [list {$ROOT} $root]
 
 # Both parts at once, one ngspice each
-set running {}
 dict for {name part} $parts {
     set clocks [expr {$first_read + [dict get $part reads]}]
     dict set parts $name clocks $clocks
@@ -51,26 +50,9 @@ dict for {name part} $parts {
         @LOGIC@ [file join $folder logic.spice] @SHIFT@ [dict get $part shift] @CLOCKS@ $clocks \
         @DATA@ [file join $folder $name.txt]]
     template::fill [file join $root benches ramp_part.sp] [file join $folder $name.sp] $map
-    set log [file join $folder $name.log]
-    lappend running $name [open |[list ngspice -b [file join $folder $name.sp] >& $log] w]
 }
-set failed {}
-foreach {name channel} $running {
-    if {[catch {close $channel} message]} {
-        lappend failed "ngspice $name.sp failed, see [file join $folder $name.log]: [lindex [split $message \n] end]"
-    }
-}
-if {[llength $failed] > 0} {
-    fail [join $failed "; "]
-}
-
-# A part whose log holds a voiding line (scripts/figures.tcl) fails
-dict for {name part} $parts {
-    set path [file join $folder $name.log]
-    set line [figures::void_line $path]
-    if {$line ne ""} {
-        fail "ngspice $name.sp: $line (see $path)"
-    }
+if {[catch {decks::run $folder [dict keys $parts]} message]} {
+    fail $message
 }
 
 if {[catch {

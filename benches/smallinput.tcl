@@ -1,7 +1,7 @@
 # smallinput: rings' frequency difference inside the whole channel against a reference run without the logic
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {counts drift figures runstats template} {
+foreach script {counts decks drift figures runstats template} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -59,28 +59,8 @@ foreach {name template} {ref smallinput_ref chan smallinput_chan} {
 }
 
 # Reference and channel side by side, one ngspice each
-set running {}
-foreach name {ref chan} {
-    set log [file join $folder $name.log]
-    lappend running $name [open |[list ngspice -b [file join $folder $name.sp] >& $log] w]
-}
-set failed {}
-foreach {name channel} $running {
-    if {[catch {close $channel} message]} {
-        lappend failed "ngspice $name.sp failed, see [file join $folder $name.log]: [lindex [split $message \n] end]"
-    }
-}
-if {[llength $failed] > 0} {
-    fail [join $failed "; "]
-}
-
-# An error line, or a co-simulator that lost its ports, voids a run
-foreach name {ref chan} {
-    set path [file join $folder $name.log]
-    set line [figures::void_line $path]
-    if {$line ne ""} {
-        fail "ngspice $name.sp: $line (see $path)"
-    }
+if {[catch {decks::run $folder {ref chan}} message]} {
+    fail $message
 }
 
 if {[catch {

@@ -1,7 +1,7 @@
 # supply: zero-input differential rest frequency at both supply ends, with the samplers held in reset
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {idleview template figures} {
+foreach script {decks idleview template figures} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -41,9 +41,8 @@ if {[catch {
 
 set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @IDLE@ [file join $folder idle.spice]]
 template::fill [file join $root benches supply.sp] [file join $folder supply.sp] $map
-set log [file join $folder supply.log]
-if {[catch {exec ngspice -b [file join $folder supply.sp] > $log 2>@1} message]} {
-    fail "ngspice supply.sp failed, see $log: [lindex [split $message \n] end]"
+if {[catch {lindex [decks::run $folder supply] 0} log]} {
+    fail $log
 }
 
 if {[catch {set values [figures::read $log $names]} message]} {

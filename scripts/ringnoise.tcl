@@ -4,6 +4,7 @@ set ::ringnoise_dir [file dirname [file normalize [info script]]]
 source [file join $::ringnoise_dir isf.tcl]
 source [file join $::ringnoise_dir spectrum.tcl]
 source [file join $::ringnoise_dir figures.tcl]
+source [file join $::ringnoise_dir decks.tcl]
 
 namespace eval ::ringnoise {
     variable root [file dirname $::ringnoise_dir]
@@ -62,23 +63,15 @@ proc ::ringnoise::spiceinit {folder} {
     close $channel
 }
 
-# Runs one deck in the folder and returns its log, which check_log must pass
+# Writes one deck into the folder, runs it and returns its log
 proc ::ringnoise::ngspice {folder name text} {
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
+    set channel [open [file join $folder $name.sp] w]
     puts -nonewline $channel $text
     close $channel
-    set code [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    set log [lindex [decks::run $folder [list $name]] 0]
     set channel [open $log r]
     set output [read $channel]
     close $channel
-    if {$code} {
-        error "ngspice $name failed: $message (see $log)"
-    }
-    if {[catch {check_log $output} message]} {
-        error "ngspice $name: $message (see $log)"
-    }
     return $output
 }
 
