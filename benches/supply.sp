@@ -54,12 +54,13 @@ meas tran tn_high trig dn val=0 td=0.15u rise=1 targ dn val=0 td=0.15u rise=9
 let fdiff_mhz = 8 / tp_high / 1e6 - 8 / tn_high / 1e6
 
 * +FS at 1.8 V; the full-scale deviation is far from any lock, so gear with 1 ns steps serves.
-* The slow ring runs near 26 MHz at ss_cold, so eight periods from 0.15 us end by 0.46 us
+* The slow ring runs near 26 MHz at ss_cold, so eight periods from 0.15 us end near 0.46 us,
+* and 0.65 us leaves room down to about 16 MHz (doc/failures/supply-full-scale-window.md)
 option method=gear reltol=2e-3
 alter vdd dc=1.8
 alter vinp dc=0.4
 alter vinn dc=0.2
-tran 1n 0.5u
+tran 1n 0.65u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_pos trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9
@@ -71,7 +72,7 @@ let fn_mhz = 8 / tn_pos / 1e6
 * -FS at 1.8 V
 alter vinp dc=0.2
 alter vinn dc=0.4
-tran 1n 0.5u
+tran 1n 0.65u
 let dp = v(xdut.php0)-v(xdut.php1)
 let dn = v(xdut.phn0)-v(xdut.phn1)
 meas tran tp_neg trig dp val=0 td=0.15u rise=1 targ dp val=0 td=0.15u rise=9

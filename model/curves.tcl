@@ -147,9 +147,18 @@ proc ::curves::ring_points {folder low high} {
     set vring {}
     for {set k 0} {$k < $ring_points} {incr k} {
         set current [expr {$low + $k * $step}]
-        deck $folder ring [concat [common] [list @CURRENT@ [format %.6e $current] @STOP@ $stop @TABLE@ ring.txt]]
-        set wave [wrdata::read [file join $folder ring.txt]]
-        set crossings [dict get [edges::count $wave d01 -from [expr {0.5 * $ring_settle}] -low -0.05 -high 0.05] times]
+        set run_stop $stop
+        while 1 {
+            deck $folder ring [concat [common] [list @CURRENT@ [format %.6e $current] @STOP@ $run_stop @TABLE@ ring.txt]]
+            set wave [wrdata::read [file join $folder ring.txt]]
+            set crossings [dict get [edges::count $wave d01 -from [expr {0.5 * $ring_settle}] -low -0.05 -high 0.05] times]
+            # a ring slower than the margin (a weak transconductor) runs again, two of its periods longer
+            if {[llength $crossings] < 3 || [lindex $crossings end] >= $end || $run_stop > $stop} {
+                break
+            }
+            set period [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
+            set run_stop [expr {$end + 2.0 * $period + $ring_margin}]
+        }
         lappend table $current [sndr::mean_frequency $crossings $ring_settle $end]
         set rail [mean [lindex [dict get $wave columns] 0] [wrdata::column $wave rl] $ring_settle $end]
         lappend vring [expr {$env(SIGNOFF_VDD) - $rail}]
