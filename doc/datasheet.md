@@ -92,10 +92,10 @@ The checks and planted faults of the same run:
 | `ring_feedback_wrong_phase` | `signoff/ring.toml` | fail LVS | caught by LVS |
 | `ring_stage_outer_gates_swapped` | `signoff/ring.toml` | fail `ring_f0` | caught: the ring does not oscillate at any corner |
 | `count_one_edge_late` | `signoff/trovco.toml` | fail `logic_bench` | caught, 1558 failures |
-| `gm_tail_width` | `signoff/trovco.toml` | fail `sndr` | FAULT_RESULT |
+| `gm_tail_width` | `signoff/trovco.toml` | fail `sndr` | not caught in that run (see below); on the mended bench SNDR 44.1, 37.3 and 53.4 dB at tt, ss_cold and ff_hot |
 | Verdict | `signoff/trovco.toml`, `signoff/ring.toml` | SIGNOFF PASS | SIGNOFF FAIL (see below), SIGNOFF PASS |
 
-That run ended SIGNOFF PASS on `signoff/ring.toml` and SIGNOFF FAIL on `signoff/trovco.toml`, for two faults of its benches, both mended in the next commit. Mismatch sample 5 of `supply_sensitivity` at ss_cold gave no value, because its slow ring's eighth period ended after the full-scale transient's 0.5 us stop (`doc/failures/supply-full-scale-window.md`). The ss_cold cell comes from the mended deck, `signoff sim signoff/trovco.toml supply --corner ss_cold --samples 8` on 2026-12-23, whose eight samples include the same draws. And the planted fault `gm_tail_width` went uncaught, because the model bench stopped on a ring point of the faulty transconductor whose ring ran slower than the margin after its window, so `sndr` gave no value instead of failing; the model bench now runs such a point again for two more ring periods. Its cell comes from `signoff sim` of the model bench at all three corners on a copy with the fault's patch applied, on the mended bench. The clean-clone run of the commit that holds both fixes is the one that CI makes of the submitted tree.
+That run ended SIGNOFF PASS on `signoff/ring.toml` and SIGNOFF FAIL on `signoff/trovco.toml`, for two faults of its benches, both mended in the next commit. Mismatch sample 5 of `supply_sensitivity` at ss_cold gave no value, because its slow ring's eighth period ended after the full-scale transient's 0.5 us stop (`doc/failures/supply-full-scale-window.md`). The ss_cold cell comes from the mended deck, `signoff sim signoff/trovco.toml supply --corner ss_cold --samples 8` on 2026-12-23, whose eight samples include the same draws. And the planted fault `gm_tail_width` went uncaught, because the model bench stopped on a ring point of the faulty transconductor whose ring ran slower than the margin after its window, so `sndr` gave no value instead of failing; the model bench now runs such a point again for two more ring periods. Its cell comes from `signoff sim signoff/trovco.toml model --corner tt,ss_cold,ff_hot` on a clone of the mended commit with the fault's patch applied (2026-12-23). The clean-clone run of the commit that holds both fixes is the one that CI makes of the submitted tree.
 
 ## Supply current
 

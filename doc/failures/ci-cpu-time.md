@@ -55,10 +55,9 @@ The samplers take three quarters of the time (462 of the channel's 700 transisto
 9. **Steps chosen by each deck's own figures.** Only the small-input rows depend on the two rings' relative phase. The levels, agreement and ramp decks run at steps of at most 0.4 ns, where every figure stays within a tenth of its row's margin of the 0.2 ns run (`doc/runtime.md`). Beyond 0.4 ns the truncation error sets the steps (0.5 ns took 47,599 points against 48,306 at 0.4 ns), and gear at reltol=5e-3 with 1 ns steps moved the level means by 4%, so neither was taken. Kept.
 10. **Shorter supply windows.** Eight ring periods from 0.15 us read the zero-input difference of the rings within 1.6 kHz of sixteen periods from 0.3 us (two samples at tt, where the row's margin is about 155 kHz), and the four transients end at 0.45 and 0.5 us instead of 1.0 and 1.05 us. A sample at ss_cold took 28 CPU s against 2.35 minutes. Kept.
 11. **Small-input rows from edge times.** The rows compare the rings' frequency difference from interpolated crossings over three sample periods inside the whole-channel deck with the reference over the same window (`benches/smallinput.tcl`). A run takes 1.2 to 1.7 CPU minutes against 12.7, so the mismatch row now runs at every corner. The settings that once locked the rings read 3.28 counts at 0.1% of full scale and miss the row. Kept.
+12. **Ring points of the model at 0.2 ns.** The model bench reads seven ring points at 0.1 ns steps over four sample periods, about 4 of its 5 to 6.5 CPU minutes. At 0.2 ns the run at tt took 217 CPU s against about 300 s, but the model's THD moved from -74.9 to -77.2 dB, 2.3 dB of the 3 dB within which it must agree with `make linearity`. Dropped.
+13. **Test-mode deck at 2 ns steps.** The deck's figure compares each ring's scanned count with its own edges. At steps of at most 2 ns it still read 0 counts at tt (1471 and 1177 edges), but took 368 CPU s against 273 s at 1 ns on a machine with a similar load, because gear's truncation error and not the bound set its steps. Dropped.
 
 ## What is left
 
-With attempts 5 and 6 the clean-clone run of 2026-12-23 on commit 5d21f4a took 307 CPU minutes and 47.0 minutes of wall time on 8 cores (`doc/runtime.md`).
-
-
-The whole clean-clone run of 2026-12-22 (20:42 to 21:40 UTC, with the model, test mode and flow added) took 367 CPU minutes and 57.8 minutes of wall time on 8 cores, still three times the 120 CPU minutes. Steps and tolerances are already as loose as the small-input rows allow, so the remaining levers are in the circuit and in the benches' structure: a sampler with fewer devices (its NMOS and PMOS input pairs, reset devices and output latch come to 33 transistors), and fewer whole-channel sample clocks in the rows that need them. Both change what is signed off and are open.
+The clean-clone run of commit 9c76d65 took 146.5 CPU minutes and 27.6 minutes of wall time on 8 cores, and about 158 CPU minutes with the planted fault's model runs whole (`doc/runtime.md`), against 307 before attempts 7 to 11. The agreement, testmode, model and ramp benches take about 100 of those minutes. Each is either a whole-channel deck of 14 to 60 us at the steps its figures need or seven ring points at 0.1 ns, and the samplers still take about half of every channel deck's point. What would cut further changes what is signed off: a shorter test-mode window than the 64 sample clocks of the specification, or fewer ring points in the model.
