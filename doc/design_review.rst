@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 19
      - The two-core sign-off could not be reached with the levers first planned. The 0.2 ns steps fix the time points, so only the cost of a point can fall, and the samplers take three quarters of it. Four whole-channel benches within 65 CPU minutes would need samplers of at most 10 devices, the supply bench already held its samplers as their 9 input devices, and the model's ring-noise share took 2.5 minutes a run. The levers summed to about 220 CPU minutes, about 110 minutes on 2 cores.
      - High
-     - A sampler of 21 devices, timed on a slice of the channel deck before the benches changed (``doc/failures/ci-cpu-time.md``). The levels, agreement and ramp decks take 0.4 ns steps, where every figure stays within a tenth of its row's margin of the 0.2 ns run, and only the small-input decks keep 0.2 ns. The supply bench keeps its idle samplers and reads 8 periods from 0.15 us, the simulated ring joins each mirror device's fingers (``make extract``), and the model's ring-noise share takes a coarser pulse grid. The aim is 120 CPU minutes for a whole ``.ci/run``, 150 with the next two modes.
+     - A sampler of 27 devices (a 21-device first cut remembered its last input), timed on a slice of the channel deck before the benches changed (``doc/failures/ci-cpu-time.md``). The levels, agreement and ramp decks take 0.4 ns steps, where every figure stays within a tenth of its row's margin of the 0.2 ns run, and only the small-input decks keep 0.2 ns. The supply bench keeps its idle samplers and reads 8 periods from 0.15 us, the simulated ring joins each mirror device's fingers (``make extract``), and the model's ring-noise share takes a coarser pulse grid. The aim is 120 CPU minutes for a whole ``.ci/run``, 150 with the next two modes.
      - The CPU minutes of a whole clean-clone ``.ci/run``, measured around the run, with each bench's share in ``doc/runtime.md``. Until the aim is met, ``ci_cpu_time`` stays in ``signoff/pending``.
    * - 20
      - A small-input reference of the rings alone draws other mismatch values than the channel deck, because a sample draws by device order, and it leaves out the transconductor, whose offset sets most of the zero-input difference (1 mV is 80.7 kHz, 19.9 counts over 36 samples). One supply sample at tt rests 54 kHz apart, 13.3 counts, so a correct circuit would fail the 2-count tolerance.
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The supply row is judged with the samplers held in reset, where each shows the rings only its input devices. A clocked sampler kicks its phases once a sample by an amount that scales with VDD, which the row cannot see.
      - Medium
      - The idle view stays, because clocking the samplers would cost the supply bench its whole saving. The row's figure is compared once with clocked samplers.
-     - One run of the supply bench with clocked samplers at tt on two mismatch samples, against the row's own run, to be recorded in ``doc/readout.md``. It has not been run yet.
+     - One run of the supply bench with clocked samplers at tt on two mismatch samples against the row's own run (``doc/readout.md``): shift_pct 0.0050% and 0.0133% clocked against 0.0037% and 0.0202% held in reset, a hundredth of the row's margin apart.
    * - 22
      - The model's third harmonic is the sum of the pair's compression and the ring's bend, which partly cancel. The ring points scattered by 7 to 13 kHz about their fit, so the printed SNDR was good to about 6 dB.
      - Medium

@@ -15,7 +15,7 @@ The three sign-off corners pair slow transistors with cold and high-resistance p
 | tt_rclow | tt | 27 C | 1.8 V | low |
 | tt_rchigh | tt | 27 C | 1.8 V | high |
 
-The headroom, ring, sampler, start-up and noise figures below come from `make crossings JOBS=4` on 2026-12-22, with the native ring mirror and the drawn ring (extracted, capacitance only) in every bench that holds the ring, and with the readout's earlier 33-device sampler. The bench logs are in `build/crossings/`. The supply current was taken later with the 21-device sampler, by its own command.
+The headroom, ring, sampler, start-up and noise figures below come from `make crossings JOBS=4` on 2026-12-22, with the native ring mirror and the drawn ring (extracted, capacitance only) in every bench that holds the ring, and with the readout's earlier 33-device sampler. The bench logs are in `build/crossings/`. The supply current was taken later with the 21-device first cut of the sampler, whose analog current differs from the 27-device cell only in the samplers' own dynamic current (under 1 uA a readout), by its own command.
 
 ## Transconductor and mirrors
 

@@ -101,7 +101,7 @@ That run ended SIGNOFF PASS on `signoff/ring.toml` and SIGNOFF FAIL on `signoff/
 
 The row `supply_current` takes the whole channel at 1.8 V. The levels deck measures the analog current of the running channel, and its post adds the logic's current at the ring rates of the same run, from the synthesised netlist in OpenSTA (`doc/flow.md`). The synthesised netlist has no clock buffers and no wires, so the routed logic draws somewhat more, and `doc/flow.md` gives both at the same rates. The Liberty is the one nearest the corner, and a mixed process (fs or sf) takes the tt files.
 
-The specification sets the limit of 500 uA at tt and 1.8 V only. The figures at the other corners and crossings are given so that the current can be budgeted over the whole range, and they are not judged. The Results table gives the sign-off corners. The ten crossings come from one command on 2026-12-23, on the circuit of commit 31681c7 with its 21-device sampler. It exits 1, because it judges `supply_current`, which is set at tt only, at these corners too, but it printed every run's figures:
+The specification sets the limit of 500 uA at tt and 1.8 V only. The figures at the other corners and crossings are given so that the current can be budgeted over the whole range, and they are not judged. The Results table gives the sign-off corners. The ten crossings come from one command on 2026-12-23, on the circuit of commit 31681c7 with the 21-device first cut of the sampler. It exits 1, because it judges `supply_current`, which is set at tt only, at these corners too, but it printed every run's figures:
 
 ```
 signoff sim signoff/crossings/trovco_crossings.toml levels --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 2 --out build/d_crossings/levels
@@ -126,7 +126,7 @@ The bias current follows the sheet resistance of its res_high_po resistor and th
 
 The SNDR rows run on the model, because a spectrum of 131072 samples is far beyond a transistor run. The model's third harmonic is the sum of the pair's compression and the ring's bend, and the two partly cancel, so SNDR at -6 dBFS is only as good as the ring points. `make linearity` holds the model's THD against a converged DC sweep of the transistors at each corner (`doc/model.md`).
 
-The curves below come from `make datasheet-plots` on 2026-12-22, before the 21-device sampler: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt.
+The curves below come from `make datasheet-plots` on 2026-12-22, with the 33-device sampler: the spectrum from a `model` run at tt, in dB against a full-scale tone, and the transfer curve from an `agreement` run at tt.
 
 ![Output spectrum of the model at tt](spectrum.png)
 
@@ -134,7 +134,7 @@ The curves below come from `make datasheet-plots` on 2026-12-22, before the 21-d
 
 ### SNDR against input level
 
-The model was run at nine levels of a 1 kHz tone from one set of block curves a corner by `make sndr-levels` (`signoff sim model/levels.toml model_levels --corner C`), tt and ss_cold on 2026-12-22 and ff_hot on 2026-12-23, over 20 Hz to 20 kHz. These runs predate the 21-device sampler and the ring points over four sample periods, and have not been repeated. Their ring points span 1.2 times full scale, so the -6 dBFS figures differ from the `sndr` row within the uncertainty of the third harmonic. Below about -40 dBFS, THD is the noise in the harmonics' bins.
+The model was run at nine levels of a 1 kHz tone from one set of block curves a corner by `make sndr-levels` (`signoff sim model/levels.toml model_levels --corner C`), tt and ss_cold on 2026-12-22 and ff_hot on 2026-12-23, over 20 Hz to 20 kHz. These runs predate the 27-device sampler and the ring points over four sample periods, and have not been repeated. Their ring points span 1.2 times full scale, so the -6 dBFS figures differ from the `sndr` row within the uncertainty of the third harmonic. Below about -40 dBFS, THD is the noise in the harmonics' bins.
 
 | Level (dBFS) | tt SNDR, SNR, THD (dB) | ss_cold | ff_hot |
 |---|---|---|---|
@@ -154,7 +154,7 @@ SNDR peaks at -10 dBFS at every corner, and above that level the third harmonic 
 
 ## Gain against supply
 
-The channel has no trim, so gain and offset are given as they leave the chip. The Results table gives each side's gain, their mismatch and the offset over the supply bench's mismatch samples. The full-scale differential gain against supply comes from the print-only bench `gainsupply` (`make datasheet-plots`, 2026-12-22, before the 21-device sampler), on the channel without mismatch.
+The channel has no trim, so gain and offset are given as they leave the chip. The Results table gives each side's gain, their mismatch and the offset over the supply bench's mismatch samples. The full-scale differential gain against supply comes from the print-only bench `gainsupply` (`make datasheet-plots`, 2026-12-22, with the 33-device sampler), on the channel without mismatch.
 
 | Supply | tt (counts a sample) | ss_cold | ff_hot |
 |---|---|---|---|
@@ -166,18 +166,18 @@ The channel has no trim, so gain and offset are given as they leave the chip. Th
 
 ## Rings
 
-The cascode ring is compared with a plain current-starved ring of equal gate area at equal current by the print-only bench `ringcmp` (`signoff sim signoff/trovco.toml ringcmp --corner C`, 2026-12-22, before the 21-device sampler), with the readout on every phase of both rings. The cascode ring is extracted and the plain ring is a schematic with estimated wire loads. `doc/ring.md` gives the method and the device shares.
+The cascode ring is compared with a plain current-starved ring of equal gate area at equal current by the print-only bench `ringcmp`, with the 27-device readout on every phase of both rings: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot` with the cascode ring extracted and the plain ring as a schematic, and the same with `--schematic` (2026-12-23). Every phase-noise figure is an estimate (`doc/ring.md`).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cascode ring at 100 uA | 43.53 MHz | 43.27 MHz | 40.99 MHz |
-| Plain ring at 100 uA | 40.26 MHz | 38.69 MHz | 37.30 MHz |
-| Cascode ring phase noise at 1 MHz (estimate) | -130.2 dBc/Hz | -131.1 dBc/Hz | -126.8 dBc/Hz |
-| Plain ring phase noise at 1 MHz (estimate) | -126.9 dBc/Hz | -127.0 dBc/Hz | -126.0 dBc/Hz |
-| Cascode ring phase noise at 10 kHz (estimate) | -88.4 dBc/Hz | -89.9 dBc/Hz | -86.4 dBc/Hz |
-| Plain ring phase noise at 10 kHz (estimate) | -86.4 dBc/Hz | -85.7 dBc/Hz | -85.7 dBc/Hz |
-| Cascode ring frequency noise, 20 Hz to 20 kHz (estimate) | 2.64 ppm | 2.16 ppm | 2.78 ppm |
-| Plain ring frequency noise, 20 Hz to 20 kHz (estimate) | 2.84 ppm | 3.19 ppm | 3.26 ppm |
+| Cascode ring rest frequency, extracted | 43.36 MHz | 43.49 MHz | 42.19 MHz |
+| Cascode ring rest frequency, schematic | 49.82 MHz | 50.59 MHz | 47.56 MHz |
+| Plain ring rest frequency, schematic | 39.64 MHz | 38.42 MHz | 38.18 MHz |
+| Lead of the extracted cascode ring over the plain ring | 9.4% | 13.2% | 10.5% |
+| Lead of the cascode schematic over the plain ring | 25.7% | 31.7% | 24.6% |
+| L at 1 MHz, extracted cascode / schematic cascode / plain (estimate) | -126.9 / -125.4 / -127.1 dBc/Hz | -128.2 / -118.9 / -128.7 dBc/Hz | -126.8 / -125.9 / -126.0 dBc/Hz |
+| L at 10 kHz, the same three (estimate) | -86.4 / -84.9 / -86.5 dBc/Hz | -86.6 / -78.3 / -87.0 dBc/Hz | -86.5 / -85.5 / -85.7 dBc/Hz |
+| Frequency noise, 20 Hz to 20 kHz, the same three (estimate) | 2.53 / 2.62 / 2.84 ppm | 3.02 / 5.62 / 2.86 ppm | 2.63 / 2.71 / 3.23 ppm |
 
 The noise and model benches take the rings' phase-noise estimate on different pulse grids, so their ring shares of the input noise differ (`doc/ring.md`, `doc/model.md`).
 

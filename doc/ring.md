@@ -29,16 +29,7 @@ The flicker term treats each device's 1/f noise as a stationary source whose amp
 
 `benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. Both rings carry the 27-device readout. The table comes from two runs on 2026-12-23: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot`, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic, and the same with `--schematic`, with both rings as schematics. All phase-noise figures are estimates.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Cascode ring rest frequency, extracted | 43.36 MHz | 43.49 MHz | 42.19 MHz |
-| Cascode ring rest frequency, schematic | 49.82 MHz | 50.59 MHz | 47.56 MHz |
-| Plain ring rest frequency, schematic | 39.64 MHz | 38.42 MHz | 38.18 MHz |
-| Lead of the extracted cascode ring over the plain ring | 9.4% | 13.2% | 10.5% |
-| Lead of the cascode schematic over the plain ring | 25.7% | 31.7% | 24.6% |
-| L at 1 MHz, extracted cascode / schematic cascode / plain (estimate) | -126.9 / -125.4 / -127.1 dBc/Hz | -128.2 / -118.9 / -128.7 dBc/Hz | -126.8 / -125.9 / -126.0 dBc/Hz |
-| L at 10 kHz, the same three (estimate) | -86.4 / -84.9 / -86.5 dBc/Hz | -86.6 / -78.3 / -87.0 dBc/Hz | -86.5 / -85.5 / -85.7 dBc/Hz |
-| Frequency noise, 20 Hz to 20 kHz, the same three (estimate) | 2.53 / 2.62 / 2.84 ppm | 3.02 / 5.62 / 2.86 ppm | 2.63 / 2.71 / 3.23 ppm |
+The datasheet gives the table of both runs (rest frequencies, the leads, L at 1 MHz and 10 kHz and the audio-band frequency noise of the three rings).
 
 At equal gate area and current the drawn cascode ring runs 9 to 13% faster than the plain ring, and the two schematics differ by 25 to 32%. The drawn ring's wiring adds 29 to 38 fF to every node, which takes away about half of the cascode cell's lead, and the plain ring, never drawn, carries only estimated wire loads. The reference finds the cascode ring 1.9 times faster (Section 3.2); here the readout hangs the same fixed load on both rings and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive.
 
