@@ -124,24 +124,11 @@ SNDR follows the level with a slope of 0.97 to 0.99 dB a dB up to -20 dBFS, wher
 
 ## Agreement with the transistors
 
-The `agreement` bench (`benches/agreement.tcl`) runs the levels deck (`benches/levels.sp`, the whole channel with its logic at -0.8, -0.4, 0, 0.4 and 0.8 of full scale, trapezoidal, default reltol, 0.2 ns steps and `xtrtol=7`) with this run's kit and cells, and the model at the same five levels over 64 samples each, with ring points over full scale and the transconductor's own noise. `error_pct` is the worst difference of the mean counts a sample in percent of the transistors' full-scale count, the slope between the two outer levels (`sndr::level_error`).
-
-| Corner | Transistors, counts a sample | Model | Full-scale count | `error_pct` |
-|---|---|---|---|---|
-| tt | -89.75, -44.75, 0.00, 44.75, 89.75 | -89.78, -44.80, -0.02, 44.80, 89.80 | 112.19 | 0.042 |
-| ss_cold | | | 119.69 | 0.339 |
-
-Both runs are from `signoff sim build/work/model.toml agreement --corner CORNER` on 2026-12-22, and took 7.9 and 7.4 CPU minutes. The ss_cold run placed its ring points symmetrically about the rest current, as the earlier `model` bench did. The ff_hot corner was not run. The transistor means hold four samples a level, so they carry up to half a count of quantisation error. These runs predate the ring points over four sample periods, which the agreement bench now takes too (seven runs of 2.3 us in place of nine of 1.1 us), and have not been run again.
+The `agreement` bench (`benches/agreement.tcl`) runs the levels deck (`benches/levels.sp`, the whole channel with its logic at -0.8, -0.4, 0, 0.4 and 0.8 of full scale, trapezoidal, default reltol, 0.4 ns steps and `xtrtol=7`) with this run's kit and cells, and reads the mean count a sample at each level as the levels bench does. It then builds the model from the same corner's curves as the `model` bench does (ring points over four sample periods, the sinks' drains at the ring's own voltage) and runs it at the same five levels. `error_pct` is the largest difference of the means over the full-scale count, and the datasheet gives it at every corner from the sign-off run.
 
 ## Planted fault
 
-`tests/faults/gm_tail_width.patch` gives the INN side's tail MTN a width of 20 um in place of 200 um, so the two sides rest far apart and the even harmonics stop cancelling. It was applied to a copy of the tree, the netlists were rebuilt with `make netlists`, and the `model` bench as it was on 2026-12-22 was run at each corner. The fault has not been run on the present bench.
-
-| Corner | `sndr_db` | `thd_db` | `snr_db` | `irn_uvrms` |
-|---|---|---|---|---|
-| tt | 43.93 | -44.04 | 59.92 | 74.08 |
-| ss_cold | 37.95 | -37.97 | 60.50 | 69.17 |
-| ff_hot | 53.65 | -55.00 | 59.36 | 78.71 |
+`tests/faults/gm_tail_width.patch` gives the INN side's tail MTN a width of 20 um in place of 200 um, so the two sides rest far apart and the even harmonics stop cancelling. It is applied to a copy of the tree and the netlists are rebuilt with `make netlists`. On the present model bench, `signoff sim signoff/trovco.toml model --corner tt,ss_cold,ff_hot` on a clone with the patch applied (2026-12-23) read SNDR 44.1, 37.3 and 53.4 dB and THD -44.2, -37.3 and -54.6 dB, under the 56 dB of the row at every corner. One of its ring points ran at 14.5 uA, where the ring's period (95 ns) was longer than the margin after the window, and the bench first stopped there without a figure; it now runs such a point again for two more periods.
 
 Two other slips were run first and dropped. A degeneration resistor of 2.05 um in place of 20.5 um (0.5 kOhm) read 49.4 and 40.8 dB at tt and ss_cold but 69.7 dB at ff_hot, where the pair runs with more overdrive. An INN device of L = 20 um in place of 2 um read 70.1 dB at ss_cold and 54.7 dB at ff_hot, because there the even harmonics of the two sides still nearly cancel.
 
