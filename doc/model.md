@@ -64,13 +64,15 @@ The model's THD is the sum of the pair's compression and the bend of F, and the 
 
 ## Results
 
-The figures below come from one `make linearity` on 2026-12-23 (08:31 to 09:01 UTC, two runs at a time on a machine running other simulations), with the ring extracted from its layout (capacitance only) and every other block from its schematic. It took 46.4 CPU minutes and 31.2 minutes of wall time, from `/usr/bin/time` around `make linearity`. CPU is what each bench prints as `cpu_s`, its own time and that of every simulation it ran.
+The figures below come from one `make linearity` on 2026-12-23 (09:56 to 10:33 UTC, two runs at a time on a machine running other simulations), on commit 9c76d65's circuit, with the ring extracted from its layout (capacitance only, fingers joined) and every other block from its schematic. It took 56.3 CPU minutes and 37.1 minutes of wall time.
 
 | Corner | Model SNDR (dB) | Model SNR (dB) | Model THD (dB) | Sweep THD (dB) | Model less sweep (dB) | Model ring fit, rms and worst (kHz) | Sweep fit, rms and worst (kHz) | CPU, model and sweep (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 73.72 | 79.84 | -74.94 | -75.33 | 0.40 | 0.124, 0.222 | 0.120, 0.193 | 5.0, 10.3 |
-| ss_cold | 76.59 | 80.11 | -79.15 | -80.90 | 1.75 | 0.076, 0.136 | 0.015, 0.024 | 5.1, 10.3 |
-| ff_hot | 72.62 | 78.51 | -73.91 | -73.57 | -0.34 | 0.036, 0.064 | 0.081, 0.119 | 5.2, 10.6 |
+| tt | 73.72 | 79.84 | -74.94 | -75.59 | 0.65 | 0.124, 0.222 | 0.112, 0.178 | 4.9, 14.4 |
+| ss_cold | 76.59 | 80.11 | -79.15 | -80.25 | 1.10 | 0.076, 0.136 | 0.307, 0.453 | 5.0, 13.8 |
+| ff_hot | 72.62 | 78.51 | -73.91 | -73.71 | -0.20 | 0.036, 0.064 | 0.076, 0.120 | 5.0, 13.3 |
+
+The model's THD and the sweep's agree within 1.10 dB at every corner, against the 3 dB allowed. A first `make linearity` earlier the same day, whose sweep and model halves ran on two cuts of the sampler, agreed within 1.75 dB.
 
 The sweep's HD3 equals its THD to within 0.001 dB at every corner, because the even harmonics cancel between the two identical sides. The model's own static curve gives THD within 0.04 dB of its spectrum (`static_thd_db` -74.93, -79.13 and -73.95 dB), so the model adds no distortion of its own and any difference lies in its curves. The model and the sweep agree within 1.75 dB, against 3 dB allowed. The sndr row (at least 56 dB) is met at all three corners and the stretch row (66 dB at tt) at tt.
 
@@ -85,8 +87,6 @@ The sweep's HD3 equals its THD to within 0.001 dB at every corner, because the e
 | `irn_uvrms` | 6.17 | 6.17 | 6.18 |
 | `ring_uvrms` (estimate) | 2.24 | 1.79 | 4.04 |
 | `noise_uvrms` | 6.56 | 6.43 | 7.38 |
-
-Note that the samplers' netlist changed under this run. The sweep ran with the sampler of 08:31 and the `model` bench with that of 08:46, whose output stage gained a buffer while its input devices stayed the same. The rest frequencies of the two halves agree within 1.5 kHz at every corner (43.2135 against 43.2120 MHz at tt), so the rings hardly see the change, but the table should be run again on one netlist. An earlier sweep at tt alone, on the sampler of 07:40, read -75.39 dB (`signoff sim benches/linearity.toml linearity --corner tt`, 14.3 CPU minutes), and a `model` run at tt on the same sampler read -74.62 dB (`signoff sim signoff/trovco.toml model --corner tt`, 5.1 CPU minutes).
 
 The bench costs about 5 CPU minutes a run, about twice the 2.5 minutes aimed at, so its six runs in a whole sign-off take about 30. Of a run at tt, the seven ring points take 235 s, the phase-noise estimate 55 s, the Verilator build 10 s, and the model run, the two DC sweeps and the FFT a few seconds each. The ring points are what the accuracy costs, since each needs its own start from the operating point, four sample periods and 0.1 ns steps (`doc/failures/model-ring-points.md`).
 

@@ -46,4 +46,4 @@ The table gives each bench's time in that run, read from its run folders (first 
 | faults of `signoff/trovco.toml` | `count_one_edge_late` (logic), `gm_tail_width` (model at three corners) | 4 | 5.4 | 5.8 (about 18 with the model runs whole) | |
 | `signoff/ring.toml` | DRC, LVS, extraction, the drawn ring at three corners, two faults | | | under 1 | 12 |
 
-The build and `make test` took about 2 minutes. The agreement, testmode, model and ramp benches hold two thirds of the time. `ringcmp`, `sampler_offset` and `gainsupply` have no row and are not run by `signoff run`; ringcmp took 9 and 8 CPU minutes for three corners extracted and as schematics, and `make linearity` 46.
+The build and `make test` took about 2 minutes. The agreement, testmode, model and ramp benches hold two thirds of the time. `ringcmp`, `sampler_offset` and `gainsupply` have no row and are not run by `signoff run`; ringcmp took 9 and 8 CPU minutes for three corners extracted and as schematics, and `make linearity` 56.
