@@ -1,5 +1,7 @@
 # Extracted netlist with the fingers of each device joined into one instance
 
+source [file join [file dirname [file normalize [info script]]] idleview.tcl]
+
 namespace eval ::fingers {
     namespace export number merge
 }
@@ -57,15 +59,7 @@ proc ::fingers::device {line} {
 # diffusion summed. A device whose four terminals sit on one net carries no current
 # and touches no other node, so it is left out, as LVS leaves such dummies out.
 proc ::fingers::merge {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-        } else {
-            lappend lines $line
-        }
-    }
-
+    set lines [idleview::lines $text]
     set out {}
     set groups {}
     set inside 0
