@@ -25,7 +25,7 @@ Each sense node drives one minimum inverter, and the inverters' outputs SET and 
 | INP, INN | in | compared inputs |
 | Q, QB | out | Q is 1 when INP was above INN at the CLK rising edge, held until the next decision |
 
-The cell once had 33 transistors, with two switches, two clears, a clock inverter for the PMOS side and a NOR latch. The present cell does the same job with 27, which takes about a fifth off a channel deck's time point (`doc/failures/ci-cpu-time.md`, attempt 7).
+The cell once had 33 transistors, with two switches, two clears, a clock inverter for the PMOS side and a NOR latch. The present cell does the same job with 27, which takes about a sixth off a channel deck's time point (`doc/failures/ci-cpu-time.md`, attempt 7).
 
 ## Level shifter
 
