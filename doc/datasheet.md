@@ -39,7 +39,7 @@ The sign-off figures of every row are given here and in no other document. Each 
 
 ## Results
 
-Sign-off run: the clean-clone `.ci/run` of commit 9c76d65 on 2026-12-23 (09:14 to 09:42 UTC, 8 cores), with ngspice 45 and the kit's combined models. It ran `signoff run signoff/ring.toml` and `signoff run signoff/trovco.toml` whole, and every figure in this section comes from that run's run folders under `build/signoff/`, except the two marked "see below", which that run could not give.
+Sign-off run: the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23 (10:36 to 11:01 UTC, 8 cores, empty HOME), with ngspice 45 and the kit's combined models. It ran `signoff run signoff/ring.toml` and `signoff run signoff/trovco.toml` whole, both ended SIGNOFF PASS, and every figure in this section comes from that run's run folders under `build/signoff/`.
 
 The table holds every row of both configurations at every corner. Each line names its figure as bench.figure. The lines marked "no row" are figures that the same bench prints beside a row, and "not run" marks a corner at which the bench does not run. A row whose limit names a corner is judged only there, but its bench may still print the figure at the others. Where a row runs mismatch samples, the cell gives the worst sample unless it says otherwise.
 
@@ -68,7 +68,7 @@ The table holds every row of both configurations at every corner. Each line name
 | `small_input`, 0.1% of full scale (din 2e-4) | `smallinput.error_counts` | at most 2 counts in 36 samples | 0.01 | 0.60 | 0.11 | channel against the reference run |
 | `small_input`, 0.5% of full scale (din 1e-3) | `smallinput.error_counts` | at most 2 counts in 36 samples | 0.11 | 0.50 | 0.02 | as above |
 | `small_input_mismatch`, samples 1 and 2 | `smallinput.error_counts` | at most 2 counts in 36 samples | 0.00, 0.06 | 0.58, 0.22 | 0.06, 0.04 | as above, zero input |
-| `supply_sensitivity`, worst of 8 samples | `supply.shift_pct` | at most 1% of the full-scale deviation | 0.034% | 0.061% (see below) | 0.018% | channel with its samplers held in reset |
+| `supply_sensitivity`, worst of 8 samples | `supply.shift_pct` | at most 1% of the full-scale deviation | 0.034% | 0.061% | 0.018% | channel with its samplers held in reset |
 | no row, full-scale gain of each side, range over 8 samples | `supply.gain_p_counts`, `supply.gain_n_counts` |  | 55.0 to 55.9 counts | 59.0 to 59.8 counts | 45.4 to 46.2 counts | as above |
 | no row, gain mismatch of the sides, range over 8 samples | `supply.gain_mismatch_pct` |  | -0.23 to 0.24% | -0.30 to 0.61% | -0.15 to 0.10% | as above |
 | no row, zero-input offset at 1.62 V, range over 8 samples | `supply.offset_low_counts` |  | -0.17 to 0.35 counts | -0.23 to 0.34 counts | -0.33 to 0.41 counts | as above |
@@ -92,10 +92,10 @@ The checks and planted faults of the same run:
 | `ring_feedback_wrong_phase` | `signoff/ring.toml` | fail LVS | caught by LVS |
 | `ring_stage_outer_gates_swapped` | `signoff/ring.toml` | fail `ring_f0` | caught: the ring does not oscillate at any corner |
 | `count_one_edge_late` | `signoff/trovco.toml` | fail `logic_bench` | caught, 1558 failures |
-| `gm_tail_width` | `signoff/trovco.toml` | fail `sndr` | not caught in that run (see below); on the mended bench SNDR 44.1, 37.3 and 53.4 dB at tt, ss_cold and ff_hot |
-| Verdict | `signoff/trovco.toml`, `signoff/ring.toml` | SIGNOFF PASS | SIGNOFF FAIL (see below), SIGNOFF PASS |
+| `gm_tail_width` | `signoff/trovco.toml` | fail `sndr` | caught, SNDR 44.1, 37.3 and 53.4 dB at tt, ss_cold and ff_hot |
+| Verdict | `signoff/trovco.toml`, `signoff/ring.toml` | SIGNOFF PASS | SIGNOFF PASS, SIGNOFF PASS |
 
-That run ended SIGNOFF PASS on `signoff/ring.toml` and SIGNOFF FAIL on `signoff/trovco.toml`, for two faults of its benches, both mended in the next commit. Mismatch sample 5 of `supply_sensitivity` at ss_cold gave no value, because its slow ring's eighth period ended after the full-scale transient's 0.5 us stop (`doc/failures/supply-full-scale-window.md`). The ss_cold cell comes from the mended deck, `signoff sim signoff/trovco.toml supply --corner ss_cold --samples 8` on 2026-12-23, whose eight samples include the same draws. And the planted fault `gm_tail_width` went uncaught, because the model bench stopped on a ring point of the faulty transconductor whose ring ran slower than the margin after its window, so `sndr` gave no value instead of failing; the model bench now runs such a point again for two more ring periods. Its cell comes from `signoff sim signoff/trovco.toml model --corner tt,ss_cold,ff_hot` on a clone of the mended commit with the fault's patch applied (2026-12-23). The clean-clone run of the commit that holds both fixes is the one that CI makes of the submitted tree.
+The run before it, on commit 9c76d65 (09:14 to 09:42 UTC), read the same figure in every cell but two and ended SIGNOFF FAIL on `signoff/trovco.toml`. Mismatch sample 5 of `supply_sensitivity` at ss_cold gave no value, because its slow ring's eighth period ended after the full-scale transient's 0.5 us stop (`doc/failures/supply-full-scale-window.md`), and the planted fault `gm_tail_width` went uncaught, because the model bench stopped without a figure on a ring point of the faulty transconductor whose ring ran slower than the margin after its window (`doc/model.md`). Both benches were mended before the run above.
 
 ## Supply current
 

@@ -22,28 +22,28 @@ A bench's `minutes` only guards against a hung run, and busy machines have run t
 
 ## One whole run
 
-The clean-clone `.ci/run` of commit 9c76d65 (2026-12-23, 09:14 to 09:42 UTC, 8 cores, empty HOME) took 146.5 CPU minutes of user time and 1.2 of system time, measured with `/usr/bin/time` around the whole run, in 27.6 minutes of wall time. It ended SIGNOFF FAIL on one supply sample and one uncaught fault, both mended since (`doc/datasheet.md`). The model runs of the fault `gm_tail_width` stopped early in that run, and a whole run takes about 12 CPU minutes more when they run to the end, so a whole run costs about 158 CPU minutes. That is still over the 120 aimed at; on a machine with 2 cores it would take about 80 minutes of wall time.
+The clean-clone `.ci/run` of commit 8a95a23 (2026-12-23, 10:36 to 11:01 UTC, 8 cores, empty HOME) took 143.9 CPU minutes of user time and 1.3 of system time, measured with `/usr/bin/time` around the whole run, in 24.8 minutes of wall time, and ended SIGNOFF PASS on both configurations. The run before it, on commit 9c76d65, took 146.5 CPU minutes in 27.6 minutes with the fault's model runs cut short (`doc/datasheet.md`). That is still over the 120 aimed at; on a machine with 2 cores the run would take about 75 minutes of wall time.
 
-The table gives each bench's time in that run, read from its run folders (first file to last file of each run). With every core busy a run's wall time is its CPU time within a few percent, and the ramp's two parts run side by side, so its CPU is twice its wall time. Single runs on a quieter machine took about half as long: testmode 4.6 minutes at tt and agreement 7.8 minutes (`signoff sim`, 2026-12-23).
+The table gives each bench's time in the run of 8a95a23, read from its run folders (first file to last file of each run). With every core busy a run's wall time is its CPU time within a few percent, and the ramp's two parts run side by side, so its CPU is twice its wall time. Single runs on a quieter machine took about half as long: testmode 4.6 minutes at tt and agreement 7.8 minutes (`signoff sim`, 2026-12-23). Every bench's `minutes` is at least eight times its longest run here.
 
 | Bench | Simulated | Runs | Longest run (min) | All runs (min) | `minutes` |
 |---|---|---|---|---|---|
-| agreement | levels deck (14.1 us at 0.4 ns), seven ring points, the model at five levels | 3 | 10.3 | 30.4 | 85 |
-| testmode | 35.7 us, whole channel in test mode, gear at reltol=5e-3 with 1 ns steps | 3 | 10.0 | 28.5 | 85 |
-| ramp | two parts of 28.4 and 30.4 us side by side at 0.4 ns, whole channel with logic | 1 | 12.2 (24 CPU) | 24 | 100 |
-| model | transconductor sweeps and .noise, seven ring points, ring noise estimate, 131072 samples in Verilator | 3 | 6.6 | 19.5 | 55 |
-| smallinput | 1.69 us of the reference and 1.69 us of the whole channel, side by side | 12 | 1.7 | 17.0 | 15 |
-| levels | 14.1 us at 0.4 ns, whole channel with logic, then the logic's power | 3 | 4.9 | 14.3 | 60 |
-| supply | four transients of 0.45 and 0.5 us, samplers held in reset | 24 | 0.45 | 8.9 | 12 |
-| noise | .noise, two ring runs, ring noise estimate | 3 | 2.6 | 7.2 | 30 |
-| startup | 14 us from a supply ramp, no logic | 3 | 2.1 | 6.0 | 40 |
-| flow | stock ORFS run of the logic, then the routed netlist in Icarus with SDF at both corners | 1 | 4.1 | 4.1 | 40 |
-| sampler | 8 sample clocks of the readout | 3 | 1.2 | 3.1 | 15 |
-| ring | 2 x 1.4 us, one ring and its readout | 3 | 0.6 | 1.8 | 12 |
-| slowclock | 4.3 us at 0.5 ns, whole channel with logic, slow clock edges | 1 | 1.4 | 1.4 | 20 |
+| agreement | levels deck (14.1 us at 0.4 ns), seven ring points, the model at five levels | 3 | 8.1 | 24.2 | 85 |
+| testmode | 35.7 us, whole channel in test mode, gear at reltol=5e-3 with 1 ns steps | 3 | 8.6 | 23.8 | 85 |
+| ramp | two parts of 28.4 and 30.4 us side by side at 0.4 ns, whole channel with logic | 1 | 10.2 (20 CPU) | 20.4 | 100 |
+| model | transconductor sweeps and .noise, seven ring points, ring noise estimate, 131072 samples in Verilator | 3 | 5.0 | 14.9 | 55 |
+| smallinput | 1.69 us of the reference and 1.69 us of the whole channel, side by side | 12 | 1.3 | 12.6 | 15 |
+| levels | 14.1 us at 0.4 ns, whole channel with logic, then the logic's power | 3 | 4.2 | 12.4 | 60 |
+| supply | four transients of 0.45 and 0.65 us, samplers held in reset | 24 | 0.37 | 8.1 | 12 |
+| noise | .noise, two ring runs, ring noise estimate | 3 | 1.9 | 5.2 | 30 |
+| startup | 14 us from a supply ramp, no logic | 3 | 1.9 | 5.3 | 40 |
+| flow | stock ORFS run of the logic, then the routed netlist in Icarus with SDF at both corners | 1 | 3.4 | 3.4 | 40 |
+| sampler | 8 sample clocks of the readout | 3 | 1.0 | 2.8 | 15 |
+| ring | 2 x 1.4 us, one ring and its readout | 3 | 0.4 | 1.2 | 12 |
+| slowclock | 4.3 us at 0.5 ns, whole channel with logic, slow clock edges | 1 | 1.3 | 1.3 | 20 |
 | logic | Icarus benches and two short cosimulations | 1 | 0.3 | 0.3 | 10 |
 | headroom | operating points | 3 | 0.01 | 0.03 | 5 |
-| faults of `signoff/trovco.toml` | `count_one_edge_late` (logic), `gm_tail_width` (model at three corners) | 4 | 5.4 | 5.8 (about 18 with the model runs whole) | |
+| faults of `signoff/trovco.toml` | `count_one_edge_late` (logic), `gm_tail_width` (model at three corners) | 4 | 6.0 | 17.1 | |
 | `signoff/ring.toml` | DRC, LVS, extraction, the drawn ring at three corners, two faults | | | under 1 | 12 |
 
-The build and `make test` took about 2 minutes. The agreement, testmode, model and ramp benches hold two thirds of the time. `ringcmp`, `sampler_offset` and `gainsupply` have no row and are not run by `signoff run`; ringcmp took 9 and 8 CPU minutes for three corners extracted and as schematics, and `make linearity` 56.
+The build and `make test` took about 2 minutes. The agreement, testmode, ramp and model benches with the model's fault runs take about 100 of the 144 minutes. `ringcmp`, `sampler_offset` and `gainsupply` have no row and are not run by `signoff run`; ringcmp took 9 and 8 CPU minutes for three corners extracted and as schematics, and `make linearity` 56.

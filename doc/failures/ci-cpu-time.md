@@ -53,11 +53,11 @@ The samplers take three quarters of the time (462 of the channel's 700 transisto
    Every variant took 16,900 to 17,000 time points at about four Newton iterations each, and the load of the device models was three quarters of the time. Rounds run side by side disagree by up to 30%, so only ratios within a round count. The 27-device sampler takes 0.84 of the old slice (round 3), and with the joined fingers the slice takes 0.77 of the old one (round 2). Kept.
 8. **The mirror's fingers joined.** Magic extracts each mirror device of the drawn ring as 24 fingers and adds eight shorted dummies, 56 instances a ring against 2 in the schematic. `make extract` now runs `signoff extract` and `scripts/fingers.tcl`, which joins fingers of one model, gate, bulk and length between the same two nets into one instance with `nf` fingers and the summed width and diffusion, and leaves out devices whose four terminals are one net. The channel's benches simulate that netlist (`extracted` in `signoff/trovco.toml`), while `signoff/ring.toml` still judges Magic's own. The ring bench read the same rest frequency as on Magic's netlist (43.357 against 43.357 MHz at tt, 43.491 against 43.489 at ss_cold, 42.193 against 42.195 at ff_hot, `signoff sim signoff/trovco.toml ring --corner tt,ss_cold,ff_hot`, 2026-12-23), and a slice with the 21-device sampler took 59 s against 79 s on Magic's netlist in a run side by side. A mismatch sample draws one value for each joined device instead of one a finger, which is the statistics of the fingers' mean. Kept.
 9. **Steps chosen by each deck's own figures.** Only the small-input rows depend on the two rings' relative phase. The levels, agreement and ramp decks run at steps of at most 0.4 ns, where every figure stays within a tenth of its row's margin of the 0.2 ns run (`doc/runtime.md`). Beyond 0.4 ns the truncation error sets the steps (0.5 ns took 47,599 points against 48,306 at 0.4 ns), and gear at reltol=5e-3 with 1 ns steps moved the level means by 4%, so neither was taken. Kept.
-10. **Shorter supply windows.** Eight ring periods from 0.15 us read the zero-input difference of the rings within 1.6 kHz of sixteen periods from 0.3 us (two samples at tt, where the row's margin is about 155 kHz), and the four transients end at 0.45 and 0.5 us instead of 1.0 and 1.05 us. A sample at ss_cold took 28 CPU s against 2.35 minutes. Kept.
+10. **Shorter supply windows.** Eight ring periods from 0.15 us read the zero-input difference of the rings within 1.6 kHz of sixteen periods from 0.3 us (two samples at tt, where the row's margin is about 155 kHz), and the four transients end at 0.45 and 0.5 us instead of 1.0 and 1.05 us (the full-scale ones at 0.65 us since, `doc/failures/supply-full-scale-window.md`). A sample at ss_cold took 28 CPU s against 2.35 minutes. Kept.
 11. **Small-input rows from edge times.** The rows compare the rings' frequency difference from interpolated crossings over three sample periods inside the whole-channel deck with the reference over the same window (`benches/smallinput.tcl`). A run takes 1.2 to 1.7 CPU minutes against 12.7, so the mismatch row now runs at every corner. The settings that once locked the rings read 3.28 counts at 0.1% of full scale and miss the row. Kept.
 12. **Ring points of the model at 0.2 ns.** The model bench reads seven ring points at 0.1 ns steps over four sample periods, about 4 of its 5 to 6.5 CPU minutes. At 0.2 ns the run at tt took 217 CPU s against about 300 s, but the model's THD moved from -74.9 to -77.2 dB, 2.3 dB of the 3 dB within which it must agree with `make linearity`. Dropped.
 13. **Test-mode deck at 2 ns steps.** The deck's figure compares each ring's scanned count with its own edges. At steps of at most 2 ns it still read 0 counts at tt (1471 and 1177 edges), but took 368 CPU s against 273 s at 1 ns on a machine with a similar load, because gear's truncation error and not the bound set its steps. Dropped.
 
 ## What is left
 
-The clean-clone run of commit 9c76d65 took 146.5 CPU minutes and 27.6 minutes of wall time on 8 cores, and about 158 CPU minutes with the planted fault's model runs whole (`doc/runtime.md`), against 307 before attempts 7 to 11. The agreement, testmode, model and ramp benches take about 100 of those minutes. Each is either a whole-channel deck of 14 to 60 us at the steps its figures need or seven ring points at 0.1 ns, and the samplers still take about half of every channel deck's point. What would cut further changes what is signed off: a shorter test-mode window than the 64 sample clocks of the specification, or fewer ring points in the model.
+The clean-clone run of commit 8a95a23 took 143.9 CPU minutes and 24.8 minutes of wall time on 8 cores (`doc/runtime.md`), against 307 before attempts 7 to 11. The agreement, testmode, ramp and model benches, with the model's fault runs, take about 100 of those minutes. Each is either a whole-channel deck of 14 to 60 us at the steps its figures need or seven ring points at 0.1 ns, and the samplers still take about half of every channel deck's point. What would cut further changes what is signed off: a shorter test-mode window than the 64 sample clocks of the specification, or fewer ring points in the model.
