@@ -17,30 +17,30 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner, all from one sign-off run, are in the datasheet (`doc/datasheet.md`).
+The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner are in the datasheet (`doc/datasheet.md`), all from the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23. "Channel" below is the whole channel with the ring extracted from its layout and every other block from its schematic.
 
-| Row | Limit | Corners | Bench |
-|---|---|---|---|
-| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 MHz at tt) | all three | ring |
-| Drawn ring alone (`ring_f0`, `signoff/ring.toml`, with DRC, LVS and two planted faults) | at least 12 MHz | all three | ring |
-| Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | all three | noise |
-| The same with the rings' phase-noise estimate (`input_noise_with_ring`, stretch) | at most 10 uVrms | all three | noise |
-| SNDR, -6 dBFS 1 kHz tone (`sndr`) | at least 56 dB (stretch 66 dB at tt) | all three | model |
-| Model against transistors at five levels (`model_agreement`) | at most 2% of the full-scale count | all three | agreement |
-| Zero-input shift from 1.62 to 1.98 V with mismatch (`supply_sensitivity`) | at most 1% of the full-scale deviation | all three, 8 samples | supply |
-| Supply current at 1.8 V, analog and logic (`supply_current`) | at most 500 uA | tt | levels |
-| Five DC levels (`dc_levels`) | 0 errors | all three | levels |
-| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | tt | ramp |
-| Two DC levels with 1 ns clock edges through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | tt | slowclock |
-| Rings' frequency difference at 0.1% and 0.5% of full scale against the reference (`small_input`) | at most 2 counts in 36 samples | all three | smallinput |
-| The same at zero input with mismatch (`small_input_mismatch`) | at most 2 counts in 36 samples | all three, 2 samples | smallinput |
-| Start-up to bias settled and both rings running (`startup`) | at most 10 us | all three | startup |
-| Operating-point margins of tails, inputs and mirrors (`headroom_margin`) | at least 50 mV | all three | headroom |
-| Sampler code, 1 V phases at 24.125 cycles a sample (`sampler_code`) | 0 errors | all three | sampler |
-| Test-mode scan count against the ring edges (`test_mode_count`) | at most 1 count | all three | testmode |
-| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | one run | logic |
-| Route violations, setup and hold slack (`flow_violations`, `flow_setup_slack`, `flow_hold_slack`) | 0, at least 0 ns, at least 0 ns | one run, slow and fast Liberty | flow |
-| Routed logic with its slow and fast SDF (`flow_gate_level`) | 0 words that differ | one run | flow |
+| Row | Limit | Corners | Bench | Simulated as |
+|---|---|---|---|---|
+| Ring rest frequency at 100 uA (`ring_rest_frequency`) | at least 12 MHz (stretch 24 MHz at tt) | all three | ring | extracted ring |
+| Drawn ring alone (`ring_f0`, `signoff/ring.toml`, with DRC, LVS and two planted faults) | at least 12 MHz | all three | ring | extracted ring |
+| Transconductor input-referred noise, 20 Hz to 20 kHz (`input_noise`) | at most 10 uVrms | all three | noise | schematic .noise; ring share an estimate on the extracted ring |
+| The same with the rings' phase-noise estimate (`input_noise_with_ring`, stretch) | at most 10 uVrms | all three | noise | schematic .noise; ring share an estimate on the extracted ring |
+| SNDR, -6 dBFS 1 kHz tone (`sndr`) | at least 56 dB (stretch 66 dB at tt) | all three | model | model |
+| Model against transistors at five levels (`model_agreement`) | at most 2% of the full-scale count | all three | agreement | model against the channel |
+| Zero-input shift from 1.62 to 1.98 V with mismatch (`supply_sensitivity`) | at most 1% of the full-scale deviation | all three, 8 samples | supply | channel, samplers held in reset |
+| Supply current at 1.8 V, analog and logic (`supply_current`) | at most 500 uA | tt | levels | channel |
+| Five DC levels (`dc_levels`) | 0 errors | all three | levels | channel |
+| 100-sample full-scale ramp (`ramp_monotonic`) | 0 steps | tt | ramp | channel |
+| Two DC levels with 1 ns clock edges through 2 kOhm (`dc_levels_slow_clock`) | 0 errors | tt | slowclock | channel |
+| Rings' frequency difference at 0.1% and 0.5% of full scale against the reference (`small_input`) | at most 2 counts in 36 samples | all three | smallinput | channel |
+| The same at zero input with mismatch (`small_input_mismatch`) | at most 2 counts in 36 samples | all three, 2 samples | smallinput | channel |
+| Start-up to bias settled and both rings running (`startup`) | at most 10 us | all three | startup | channel |
+| Operating-point margins of tails, inputs and mirrors (`headroom_margin`) | at least 50 mV | all three | headroom | schematic |
+| Sampler code, 1 V phases at 24.125 cycles a sample (`sampler_code`) | 0 errors | all three | sampler | schematic readout |
+| Test-mode scan count against the ring edges (`test_mode_count`) | at most 1 count | all three | testmode | channel |
+| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | one run | logic | logic in Icarus |
+| Route violations, setup and hold slack (`flow_violations`, `flow_setup_slack`, `flow_hold_slack`) | 0, at least 0 ns, at least 0 ns | one run, slow and fast Liberty | flow | routed logic |
+| Routed logic with its slow and fast SDF (`flow_gate_level`) | 0 words that differ | one run | flow | routed logic |
 
 Quick start, with the tools of Getting started on PATH:
 

@@ -41,11 +41,11 @@ The sign-off figures of every row are given here and in no other document. Each 
 
 Sign-off run: the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23 (10:36 to 11:01 UTC, 8 cores, empty HOME), with ngspice 45 and the kit's combined models. It ran `signoff run signoff/ring.toml` and `signoff run signoff/trovco.toml` whole, both ended SIGNOFF PASS, and every figure in this section comes from that run's run folders under `build/signoff/`.
 
-The table holds every row of both configurations at every corner. Each line names its figure as bench.figure. The lines marked "no row" are figures that the same bench prints beside a row, and "not run" marks a corner at which the bench does not run. A row whose limit names a corner is judged only there, but its bench may still print the figure at the others. Where a row runs mismatch samples, the cell gives the worst sample unless it says otherwise.
+In the Source column, "channel" is the whole channel with the ring extracted from its layout (capacitance only, the mirror's fingers joined) and every other block from its schematic, "schematic" is a block from its xschem netlist, "model" is the real-number model built from that corner's block simulations, and "estimate" is a phase-noise estimate from .noise and the rings' impulse sensitivity. The table holds every row of both configurations at every corner. Each line names its figure as bench.figure. The lines marked "no row" are figures that the same bench prints beside a row, and "not run" marks a corner at which the bench does not run. A row whose limit names a corner is judged only there, but its bench may still print the figure at the others. Where a row runs mismatch samples, the cell gives the worst sample unless it says otherwise.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| `ring_rest_frequency`, `ring_rest_frequency_stretch` | `ring.f0_mhz` | at least 12 MHz at 100 uA, stretch 24 MHz at tt | 43.36 MHz | 43.49 MHz | 42.19 MHz | channel ring bench, readout on every phase |
+| `ring_rest_frequency`, `ring_rest_frequency_stretch` | `ring.f0_mhz` | at least 12 MHz at 100 uA, stretch 24 MHz at tt | 43.36 MHz | 43.49 MHz | 42.19 MHz | extracted ring, schematic readout on every phase |
 | no row, ring voltage VDD - RL | `ring.vring` |  | 1.003 V | 1.073 V | 0.961 V | as above |
 | no row, sink current | `ring.isink_ua` |  | 100.7 uA | 100.2 uA | 107.0 uA | as above |
 | no row, frequency at 200 uA | `ring.f_over_mhz` |  | 68.46 MHz | 70.43 MHz | 64.11 MHz | as above |

@@ -22,3 +22,7 @@ Two cheaper schemes were tried on the current sampler at tt and dropped, because
 ## Fix
 
 Each ring point is its own run from the operating point on the trapezoidal rule at 0.1 ns, read over four sample periods from 0.3 us (the frequency settles within 0.25 us of the start), as in the linearity sweep. Seven points span the input range, and the bench prints the rms and worst residual of the model's fit. `make linearity` compares the model's THD with the sweep's at tt, ss_cold and ff_hot (`doc/model.md`).
+
+## A ring point slower than the margin
+
+In the clean-clone run of commit 9c76d65 the planted fault `gm_tail_width` went uncaught. With the faulty tail one ring point sat at 14.5 uA, where the ring runs at 10.5 MHz. Its period of 95 ns was longer than the 60 ns that each ring point runs past its window, so no crossing followed the window, and the model bench stopped without a figure instead of printing a failing SNDR. `curves::ring_points` now runs such a point again, two of its own periods longer. On a copy with the fault applied the bench then read 44.1, 37.3 and 53.4 dB at tt, ss_cold and ff_hot, and the next clean-clone run caught the fault.
