@@ -7,8 +7,8 @@ namespace eval ::idleview {
     # pairs and the resets of the NMOS pair's drains
     variable kept {XMT XMIP XMIN XMRDP XMRDN XMPIP XMPIN CT CDP CDN}
 
-    # With CLK low the sense nodes are reset to VDD, and AP and AN are cleared to CLK
-    variable held {CLK VSS XP VDD XN VDD AP VSS AN VSS}
+    # With CLK low, AP and AN are cleared to CLK
+    variable held {CLK VSS AP VSS AN VSS}
 }
 
 proc ::idleview::lines {text} {
