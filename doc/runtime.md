@@ -22,7 +22,7 @@ A bench's `minutes` only guards against a hung run, and busy machines have run t
 
 ## One whole run
 
-The clean-clone `.ci/run` of commit 8a95a23 (2026-12-23, 10:36 to 11:01 UTC, 8 cores, empty HOME) took 143.9 CPU minutes of user time and 1.3 of system time, measured with `/usr/bin/time` around the whole run, in 24.8 minutes of wall time, and ended SIGNOFF PASS on both configurations. The run before it, on commit 9c76d65, took 146.5 CPU minutes in 27.6 minutes with the fault's model runs cut short (`doc/datasheet.md`). That is still over the 120 aimed at; on a machine with 2 cores the run would take about 75 minutes of wall time.
+The clean-clone `.ci/run` of commit c70b038 (2026-12-23, 11:49 to 12:13 UTC, 8 cores, empty HOME, beside a copy of the shared folder) took 139.6 CPU minutes of user time and 1.3 of system time, 140.9 in all, measured with `/usr/bin/time -v` around the whole run, in 24.0 minutes of wall time, and ended SIGNOFF PASS on both configurations. The run of commit 8a95a23 (10:36 to 11:01 UTC) took 143.9 and 1.3 minutes in 24.8 minutes, and the run before it, on commit 9c76d65, failed on two bench faults since mended (`doc/datasheet.md`). That is over the 120 CPU minutes aimed at and over the budget of `signoff/pending`'s `ci_cpu_time`, so it stays listed; on a machine with 2 cores the run would take about 75 minutes of wall time, within CI's 120.
 
 The table gives each bench's time in the run of 8a95a23, read from its run folders (first file to last file of each run). With every core busy a run's wall time is its CPU time within a few percent, and the ramp's two parts run side by side, so its CPU is twice its wall time. Single runs on a quieter machine took about half as long: testmode 4.6 minutes at tt and agreement 7.8 minutes (`signoff sim`, 2026-12-23). Every bench's `minutes` is at least eight times its longest run here.
 
