@@ -5,10 +5,10 @@ namespace eval ::figures {
 
     # One rule for every ngspice log: an error or fatal line, a failed measure
     # (either form), a step that became too small, or a co-simulator that lost
-    # its ports or ran back in time. Icarus reports the last as a time reversal.
+    # its ports, its binary or ran back in time. Icarus reports the last as a time reversal.
     # Verilator cannot tell, so d_cosim's own note that the analog time fell
     # behind the logic's is the only trace of it there.
-    variable void_pattern {^\s*(error|fatal)|failed!|=\s*failed\s*$|timestep too small|mismatched XSPICE/co-simulator|time reversal|XSPICE time is behind vtime}
+    variable void_pattern {^\s*(error|fatal)|failed!|=\s*failed\s*$|timestep too small|mismatched XSPICE/co-simulator|failed to load simulation binary|cannot open shared library|time reversal|XSPICE time is behind vtime}
 }
 
 proc ::figures::text {path} {

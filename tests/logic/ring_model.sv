@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Behavioural 7-stage ring with its SAFF word and its level-shifted clock
+// Behavioural 7-stage ring with its SAFF word and its level-shifted clock, single-ended
+// (sampler k compares node k with node k+1) or differential (the two sides of stage k)
 module ring_model (
     input  logic       clks,
     output logic [6:0] d,
@@ -18,6 +19,7 @@ module ring_model (
     real saff_delay_ns = 2.0;
     bit  running       = 1'b0;
     bit  frozen        = 1'b0;
+    bit  differential  = 1'b0;
     real frozen_cycles = 0.0;
 
     int  edge_errors   = 0;
@@ -34,17 +36,25 @@ module ring_model (
 
     function automatic logic [6:0] word_at(real cycles);
         logic [6:0] w;
-        for (int k = 0; k < 7; k++) w[k] = node(k, cycles) > node((k + 1) % 7, cycles);
+        for (int k = 0; k < 7; k++)
+            w[k] = differential ? node(k, cycles) > -node(k, cycles)
+                                : node(k, cycles) > node((k + 1) % 7, cycles);
         return w;
     endfunction
 
-    // Phase in cycles since the last D0 rising edge, which lies at 11/14 of a cycle
+    // D0 rises at 11/14 of a cycle in the single-ended ring and at 10.5/14 in the
+    // differential one, where it compares node 0 with its own inverse
+    function automatic real rise_cycles();
+        return differential ? 10.5 / 14.0 : 11.0 / 14.0;
+    endfunction
+
+    // Phase in cycles since the last D0 rising edge
     function automatic real since_rise(real cycles);
-        return cycles - 11.0 / 14.0;
+        return cycles - rise_cycles();
     endfunction
 
     // SAFF word
-    // D[k] compares node k with node k+1 at the sampling instant, which is the
+    // D[k] compares node k with node k+1, or with its inverse, at the sampling instant, which is the
     // CLKS rising edge plus the aperture, and holds it from saff_delay_ns later.
     initial d = 7'bxxxxxxx;
 
@@ -74,7 +84,7 @@ module ring_model (
         edges = 0;
 
         while (running && !frozen) begin
-            edge_cycles = half_turns / 2.0 + 11.0 / 14.0;
+            edge_cycles = half_turns / 2.0 + rise_cycles();
             wait_ns = (edge_cycles - start_cycles) / (frequency_mhz * 1.0e-3) + ck_delay_ns - $realtime;
             if (wait_ns > 0.0) #(wait_ns);
 

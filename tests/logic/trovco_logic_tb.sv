@@ -152,8 +152,8 @@ module trovco_logic_tb;
         turns_p = 14.0 * f_p * 1.0e-3 * SAMPLE_NS / 2.0;
         turns_n = 14.0 * f_n * 1.0e-3 * SAMPLE_NS / 2.0;
         foreach (positions[i]) begin
-            start_p = 11.0 / 14.0 + (positions[i] - (turns_p - $floor(turns_p))) / 14.0;
-            start_n = 11.0 / 14.0 + (positions[i] - (turns_n - $floor(turns_n))) / 14.0;
+            start_p = ring_p.rise_cycles() + (positions[i] - (turns_p - $floor(turns_p))) / 14.0;
+            start_n = ring_n.rise_cycles() + (positions[i] - (turns_n - $floor(turns_n))) / 14.0;
             run_config(f_p, f_n, start_p, start_n, lag, lag, aperture, 28, 1'b1);
         end
     endtask
@@ -326,6 +326,24 @@ module trovco_logic_tb;
         report("test_slow_restart", 1'b0);
         run_test(249.3, 12.1, 0.88, 0.35, 1.1, 5.0, 1'b1, 1'b0);
         report("test_sclk_200mhz", 1'b0);
+
+        // Second mode: each sampler compares the two sides of a differential stage
+        ring_p.differential = 1'b1;
+        ring_n.differential = 1'b1;
+        run_config(250.0, 200.0, 0.13, 0.71, 0.3, 0.3, 0.0, 200, 1'b1);
+        report("differential_fast_250mhz", 1'b0);
+        run_config(30.0, 27.5, 0.42, 0.05, 0.3, 0.3, 0.0, 200, 1'b1);
+        report("differential_slow_30mhz", 1'b0);
+        run_config(200.0, 250.0, 0.57, 0.29, 0.3, 0.3, 0.0, 200, 1'b1);
+        report("differential_negative_output", 1'b0);
+        sweep_states(1.1, 0.0);
+        report("differential_states_late_1p1ns", 1'b0);
+        sweep_states(-0.85, 0.0);
+        report("differential_states_early_0p85ns", 1'b0);
+        sweep_states(2.0, 0.0);
+        report("differential_caught_one_edge_late", 1'b1);
+        ring_p.differential = 1'b0;
+        ring_n.differential = 1'b0;
 
         // Faults that the checks must catch
         sweep_states(1.2, 0.0);

@@ -18,6 +18,8 @@ set voiding {
     {period               =  failed}
     {doAnalyses: TRAN:  Timestep too small; time = 1.2307691e-05, timestep = 1.25e-20}
     {Message: mismatched XSPICE/co-simulator ports}
+    {Instance: a.xlogic.acore   Message: d_cosim failed to load simulation binary /b/rtl/trovco_cosim.so.}
+    {Cannot open shared library /b/rtl/trovco_cosim.so: cannot open shared object file: No such file or directory}
     {time reversal (1.2307691e-05->1.230765714e-05) in Icarus Shim VPI!}
     {Instance: a.xlogic.acore   Message: XSPICE time is behind vtime:}
 }
@@ -77,7 +79,7 @@ test figures-void-read {a voided log gives no figures, whatever the line} -body 
         incr k
     }
     list $refused [llength $voiding]
-} -result {9 9}
+} -result {11 11}
 
 test figures-void-ringnoise {the ring-noise decks' reader follows the same rule} -body {
     set refused 0
@@ -87,7 +89,7 @@ test figures-void-ringnoise {the ring-noise decks' reader follows the same rule}
         }
     }
     list $refused [llength $voiding]
-} -result {9 9}
+} -result {11 11}
 
 test figures-void-near {lines that only look alike void nothing} -body {
     figures::voiding_line [join {
