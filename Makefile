@@ -39,25 +39,33 @@ $(BUILD)/rtl/trovco_cosim.so: $(RTL)
 	    || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-# ring layout in Magic, and its picture
+# ring layouts in Magic (single-ended and feed-forward), and their pictures
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/ring.mag
+layout: $(BUILD)/layout/ring.mag $(BUILD)/layout/ring_ff.mag
 
 $(BUILD)/layout/ring.mag: layout/ring.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
 
-layout-png: doc/ring_layout.png
+$(BUILD)/layout/ring_ff.mag: layout/ring_ff.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_ff.tcl </dev/null
 
-# the ring as Magic extracts it for signoff, and the same with its parallel fingers
+layout-png: doc/ring_layout.png doc/ring_ff_layout.png
+
+# each ring as Magic extracts it for signoff, and the same with its parallel fingers
 # joined, which the channel's benches simulate (one instance a mirror device, not 24)
 .PHONY: extract
-extract: $(BUILD)/extracted/ring_merged.spice
+extract: $(BUILD)/extracted/ring_merged.spice $(BUILD)/extracted/ring_ff_merged.spice
 
 $(BUILD)/extracted/ring_merged.spice: $(BUILD)/layout/ring.mag scripts/fingers.tcl $(BUILD)/xschem/ring_stage.spice $(BUILD)/xschem/ring_mirror.spice
 	signoff extract signoff/ring.toml ring
 	tclsh scripts/fingers.tcl $(BUILD)/extracted/ring.spice $@
+
+$(BUILD)/extracted/ring_ff_merged.spice: $(BUILD)/layout/ring_ff.mag scripts/fingers.tcl spice/ring_ff.spice $(BUILD)/xschem/ff_stage.spice $(BUILD)/xschem/ring_mirror.spice
+	signoff extract signoff/ring_ff.toml ring_ff
+	tclsh scripts/fingers.tcl $(BUILD)/extracted/ring_ff.spice $@
 
 # datasheet curves: gain against supply, the model's spectrum and the transfer curve
 datasheet-plots: all
@@ -66,6 +74,9 @@ datasheet-plots: all
 
 doc/ring_layout.png: layout/ring_png.py $(BUILD)/layout/ring.mag
 	$(or $(PYTHON_EXE),python3) layout/ring_png.py $(BUILD)/layout/ring.gds $@
+
+doc/ring_ff_layout.png: layout/ring_png.py $(BUILD)/layout/ring_ff.mag
+	$(or $(PYTHON_EXE),python3) layout/ring_png.py $(BUILD)/layout/ring_ff.gds $@
 
 clean:
 	rm -rf $(BUILD)
@@ -98,6 +109,25 @@ crossings: all
 			-j $(JOBS) --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || exit 1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done
+
+# second mode's records outside CI: five DC levels at the two extreme corners and
+# the zero-input supply shift with two mismatch samples a corner; every run is
+# printed before the target fails on any that did
+.PHONY: ff-records
+FF_CONFIG  := signoff/trovco_ff.toml
+FF_JOBS    ?= 2
+FF_RECORDS ?= $(BUILD)/ff_records
+
+ff-records: all
+	@mkdir -p $(FF_RECORDS)
+	@status=0; \
+	signoff sim $(FF_CONFIG) levels --corner ss_cold,ff_hot -j $(FF_JOBS) \
+		--out $(FF_RECORDS)/levels > $(FF_RECORDS)/levels.log 2>&1 || status=1; \
+	cat $(FF_RECORDS)/levels.log; \
+	signoff sim $(FF_CONFIG) supply --corner tt,ss_cold,ff_hot --samples 2 -j $(FF_JOBS) \
+		--out $(FF_RECORDS)/supply > $(FF_RECORDS)/supply.log 2>&1 || status=1; \
+	cat $(FF_RECORDS)/supply.log; \
+	exit $$status
 
 # SNDR, SNR and THD of the model against input level, one set of block curves a
 # corner, outside CI; datasheet-plots draws the last sweep

@@ -1,0 +1,349 @@
+# ring_ff layout: the ring's starving mirror beside seven feed-forward cascode stages and their wire channel
+
+set out build/layout
+file mkdir $out
+
+cellname create ring_ff
+load ring_ff
+snap internal
+
+# The kit's generators always draw at the origin, so the ring is built 1 mm away and moved back at the end.
+set base 1000.0
+
+proc um {value} { return "[format %.3f $value]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    global base
+    box values [um [expr {$base + min($x1, $x2)}]] [um [expr {$base + min($y1, $y2)}]] \
+        [um [expr {$base + max($x1, $x2)}]] [um [expr {$base + max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+# tap strip along a horizontal or vertical centre line, 0.5 um wide, with li and optionally m1 on top
+proc tap {diff contact x1 y1 x2 y2 {metal 1}} {
+    if {$y1 == $y2} {
+        rect $diff [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y1 + 0.25}]
+        rect $contact [expr {$x1 - 0.04}] [expr {$y1 - 0.085}] [expr {$x2 + 0.04}] [expr {$y1 + 0.085}]
+        rect li [expr {$x1 - 0.12}] [expr {$y1 - 0.165}] [expr {$x2 + 0.12}] [expr {$y1 + 0.165}]
+        if {!$metal} return
+        rect mcon [expr {$x1 - 0.04}] [expr {$y1 - 0.085}] [expr {$x2 + 0.04}] [expr {$y1 + 0.085}]
+        rect m1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y1 + 0.25}]
+    } else {
+        rect $diff [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x1 + 0.25}] [expr {$y2 + 0.25}]
+        rect $contact [expr {$x1 - 0.085}] [expr {$y1 - 0.04}] [expr {$x1 + 0.085}] [expr {$y2 + 0.04}]
+        rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.12}] [expr {$x1 + 0.165}] [expr {$y2 + 0.12}]
+        if {!$metal} return
+        rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.04}] [expr {$x1 + 0.085}] [expr {$y2 + 0.04}]
+        rect m1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x1 + 0.25}] [expr {$y2 + 0.25}]
+    }
+}
+
+# kit device, placed with the centre of its gates at (x, y)
+proc device {kind x y params} {
+    global base
+    set defaults [sky130::sky130_fd_pr__${kind}_defaults]
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge $defaults {guard 0} $params]
+    box values -300um -300um 300um 300um
+    select area [dict get {nfet_01v8_lvt nfetlvt pfet_01v8_lvt pfetlvt nfet_05v0_nvt mvnnfet} $kind]
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    select area
+    set scale [expr {[lindex [box values] 2] / 300.0}]
+    set dx [expr {$base + $x - ($gx1 + $gx2) / 2.0 / $scale}]
+    set dy [expr {$base + $y - ($gy1 + $gy2) / 2.0 / $scale}]
+    move e [um $dx]
+    move n [um $dy]
+    select clear
+}
+
+proc label_on {name layer x1 y1 x2 y2 {port 0}} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$port > 0} {
+        port make $port
+    }
+}
+
+# Mirror
+
+# Each row is one 14-finger native thick-oxide device whose drains are wired to MD (IIN) or MS (RL) in
+# pairs. The end fingers are dummies on VSS. Rows alternate the pair order, so both devices share one
+# centroid over every two rows. Few wide fingers keep the devices that every channel simulation
+# evaluates few. The taps above and below each row must reach every point of its diffusion within
+# 15 um (LU.2), so 28 um is near the widest finger: 30 um fails, and so does a wider tap gap.
+set finger_w 28.0
+set half_w [expr {$finger_w / 2}]
+set pitch_finger 25.29
+set rows 4
+set tap_above 0.85
+set tap_below 0.7
+set pitch_row [expr {$finger_w + $tap_above + $tap_below}]
+set ring_x [expr {7 * $pitch_finger + 1.47}]
+set ring_bottom [expr {-$half_w - $tap_below}]
+set ring_top [expr {($rows - 1) * $pitch_row + $half_w + $tap_above}]
+set bus_iin [expr {$ring_x + 3.0}]
+set bus_rl [expr {$ring_x + 5.5}]
+set order_even {A B B A A B}
+set order_odd {B A A B B A}
+
+proc column {j} { global pitch_finger; return [expr {($j - 7) * $pitch_finger}] }
+proc finger {k} { global pitch_finger; return [expr {($k - 6.5) * $pitch_finger}] }
+
+for {set r 0} {$r < $rows} {incr r} {
+    set cy [expr {$r * $pitch_row}]
+    device nfet_05v0_nvt 0 $cy [list w $finger_w l 25 nf 14 topc 1 botc 0]
+    set pad [expr {$cy + $half_w + 0.275}]
+
+    # row lines: VSS, MD drain, MS drain, gate
+    rect m2 [expr {-$ring_x - 0.2}] [expr {$cy + 2.3}] [expr {[column 14] + 0.2}] [expr {$cy + 3.1}]
+    rect m2 [expr {[column 2] - 0.2}] [expr {$cy - 0.4}] [expr {$bus_iin + 0.5}] [expr {$cy + 0.4}]
+    rect m2 [expr {[column 2] - 0.2}] [expr {$cy - 3.1}] [expr {$bus_rl + 0.5}] [expr {$cy - 2.3}]
+    rect m2 [expr {[finger 12] - 0.2}] [expr {$pad + 0.625}] [expr {$bus_iin + 0.5}] [expr {$pad + 1.025}]
+    via1 [expr {-$ring_x}] [expr {$cy + 2.7}]
+    via2 $bus_iin $cy
+    via2 $bus_iin [expr {$pad + 0.825}]
+    via2 $bus_rl [expr {$cy - 2.7}]
+
+    # sources and dummy ends to VSS
+    foreach j {0 1 3 5 7 9 11 13 14} {
+        via1 [column $j] [expr {$cy + 2.7}]
+    }
+    set order [expr {$r % 2 ? $order_odd : $order_even}]
+    for {set pair 0} {$pair < 6} {incr pair} {
+        set x [column [expr {2 * $pair + 2}]]
+        if {[lindex $order $pair] eq "A"} {
+            via1 $x $cy
+        } else {
+            via1 $x [expr {$cy - 2.7}]
+        }
+    }
+
+    # active gates joined on top, dummy gates to VSS
+    rect m1 [expr {[column 1] + 0.165}] [expr {$pad - 0.115}] [expr {[column 13] - 0.165}] [expr {$pad + 0.275}]
+    rect m1 [expr {[finger 12] - 0.3}] [expr {$pad - 0.115}] [expr {[finger 12] + 0.3}] [expr {$pad + 1.125}]
+    via1 [finger 12] [expr {$pad + 0.825}]
+    foreach k {0 13} {
+        via1 [finger $k] $pad
+        rect m2 [expr {[finger $k] - 0.2}] [expr {$cy + 3.0}] [expr {[finger $k] + 0.2}] [expr {$pad + 0.125}]
+    }
+}
+
+# Guard ring and row taps in thick-oxide p-tap, so that the thick-oxide area generated around the
+# devices covers the whole mirror in one piece. The row taps and the top side are li only, clear of
+# the gate lines' m1.
+for {set r 0} {$r < $rows - 1} {incr r} {
+    set y [expr {$r * $pitch_row + $half_w + $tap_above}]
+    tap mvpsd mvpsc -$ring_x $y $ring_x $y 0
+}
+tap mvpsd mvpsc -$ring_x $ring_bottom $ring_x $ring_bottom
+tap mvpsd mvpsc -$ring_x $ring_top $ring_x $ring_top 0
+tap mvpsd mvpsc -$ring_x $ring_bottom -$ring_x $ring_top
+tap mvpsd mvpsc $ring_x $ring_bottom $ring_x $ring_top
+
+# mirror buses, m3
+set last_row [expr {($rows - 1) * $pitch_row}]
+label_on IIN m3 [expr {$bus_iin - 0.5}] -0.5 [expr {$bus_iin + 0.5}] [expr {$last_row + $half_w + 1.4}] 3
+
+# Stages
+
+# Stage k is a 17.5 um column right of the mirror's buses, with a PMOS row on top and an NMOS row below,
+# and the guard ring's bottom side runs on under the stages as their NMOS tap. The ring's P side takes
+# the left half of the column and its N side the right half, drawn as the mirror image of the P side
+# about the column's centre line, so that both sides carry the same wiring. From the outside in, a half
+# holds the main outer devices (M1 over M4), the main inner pair (M2 over M3), the auxiliary inner pair
+# (M6 over M7) and the auxiliary outer devices (M5 over M8), and the N side holds M9..M16 in the same
+# places. Between the two rows runs the wire channel, one full-width m3 track a net with a VSS shield on
+# either side, as in the single-ended ring.
+set stages 7
+set x0 [expr {$ring_x + 9.5}]
+set width 17.5
+set y0 $ring_bottom
+set yn [expr {$y0 + 6.0}]
+set track0 [expr {$y0 + 11.0}]
+set track_pitch 0.65
+set tracks 141
+set yp [expr {$track0 + ($tracks - 1) * $track_pitch + 5.0}]
+set pad_p [expr {$yp - 3.445}]
+set pad_n [expr {$yn + 3.4}]
+set x_end [expr {$x0 + $stages * $width}]
+set x_shield [expr {$x0 - 1.5}]
+
+# device columns of a half, distance from the stage's centre line: main outer, main inner, auxiliary
+# inner, auxiliary outer
+set columns {7.0 5.0 3.0 1.0}
+
+# channel tracks from the bottom: PH, MU, ML, AU and AL nets, each group as P0 N0 P1 N1 .. P6 N6
+proc track_of {net} {
+    global track0 track_pitch
+    if {![regexp {^(PH|MU|ML|AU|AL)([PN])([0-6])$} $net -> group side index]} {
+        error "ring_ff.tcl: no track for net $net"
+    }
+    set slot [expr {14 * [lsearch {PH MU ML AU AL} $group] + 2 * $index + ($side eq "N")}]
+    return [expr {$track0 + (2 * $slot + 1) * $track_pitch}]
+}
+
+# x of a point u from the centre line, on the side that is being drawn
+proc at {u} {
+    global centre sign
+    return [expr {$centre + $sign * $u}]
+}
+
+# m2 stub from a via1 at (u, y) to the net's track
+proc stub {u y net} {
+    set x [at $u]
+    set track [track_of $net]
+    via1 $x $y
+    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $track
+    via2 $x $track
+}
+
+# inner pair's gates joined across the channel in m1, and tapped onto the net's track
+proc gate_column {u net} {
+    global pad_n pad_p
+    set x [at $u]
+    rect m1 [expr {$x - 0.15}] [expr {$pad_n - 0.075}] [expr {$x + 0.15}] [expr {$pad_p + 0.12}]
+    via1 $x [track_of $net]
+    via2 $x [track_of $net]
+}
+
+# stage inputs INP INN MUP MLP MUN MLN FFP FFN AUP ALP AUN ALN, as in spice/ring_ff.spice
+set inputs {
+    {PHP6 PHN6 MUP6 MLP6 MUN6 MLN6 PHP5 PHN5 AUP5 ALP5 AUN5 ALN5}
+    {PHP0 PHN0 MUP0 MLP0 MUN0 MLN0 PHP6 PHN6 AUP6 ALP6 AUN6 ALN6}
+    {PHP1 PHN1 MUP1 MLP1 MUN1 MLN1 PHP0 PHN0 AUP0 ALP0 AUN0 ALN0}
+    {PHP2 PHN2 MUP2 MLP2 MUN2 MLN2 PHP1 PHN1 AUP1 ALP1 AUN1 ALN1}
+    {PHP3 PHN3 MUP3 MLP3 MUN3 MLN3 PHP2 PHN2 AUP2 ALP2 AUN2 ALN2}
+    {PHP4 PHN4 MUP4 MLP4 MUN4 MLN4 PHP3 PHN3 AUP3 ALP3 AUN3 ALN3}
+    {PHP5 PHN5 MUP5 MLP5 MUN5 MLN5 PHP4 PHN4 AUP4 ALP4 AUN4 ALN4}
+}
+
+# rails
+rect li $ring_x [expr {$y0 - 0.165}] [expr {$ring_x + 2.0}] [expr {$y0 + 0.165}]
+tap psd psc [expr {$ring_x + 2.0}] $y0 [expr {$x_end - 0.25}] $y0
+rect m1 [expr {$bus_rl - 0.5}] [expr {$y0 + 1.0}] $x_end [expr {$y0 + 2.0}]
+via1 $bus_rl [expr {$y0 + 1.5}]
+via2 $bus_rl [expr {$y0 + 1.5}]
+rect m3 [expr {$bus_rl - 0.5}] [expr {$y0 + 1.2}] [expr {$bus_rl + 0.5}] [expr {$last_row - 2.2}]
+tap nsd nsc [expr {$x0 - 0.25}] [expr {$yp + 4.75}] [expr {$x_end - 0.25}] [expr {$yp + 4.75}]
+rect m1 [expr {$x0 - 0.5}] [expr {$yp + 4.5}] $x_end [expr {$yp + 5.5}]
+rect nwell [expr {$x0 - 0.8}] [expr {$yp - 4.3}] [expr {$x_end + 0.3}] [expr {$yp + 5.7}]
+
+# wells tapped between the stages: n-taps on the VDD rail, p-taps in li on the bottom tap
+for {set k 0} {$k <= $stages} {incr k} {
+    set x [expr {$x0 - 0.25 + $k * $width}]
+    tap nsd nsc $x [expr {$yp - 3.0}] $x [expr {$yp + 4.75}]
+    tap psd psc $x $y0 $x [expr {$yn + 3.0}] 0
+}
+
+# channel tracks and their shields
+for {set t 1} {$t < $tracks} {incr t 2} {
+    set y [expr {$track0 + $t * $track_pitch}]
+    rect m3 [expr {$x0 - 0.9}] [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+}
+for {set t 0} {$t < $tracks} {incr t 2} {
+    set y [expr {$track0 + $t * $track_pitch}]
+    rect m3 $x_shield [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+}
+rect m3 [expr {$x_shield - 0.3}] [expr {$y0 - 0.2}] [expr {$x_shield + 0.3}] [expr {$track0 + ($tracks - 1) * $track_pitch + 0.15}]
+via1 $x_shield $y0
+via2 $x_shield $y0
+
+lassign $columns main_outer main_inner aux_inner aux_outer
+set main_jumper [expr {($main_outer + $main_inner) / 2}]
+set output_jumper [expr {($main_inner + $aux_inner) / 2}]
+set aux_jumper [expr {($aux_inner + $aux_outer) / 2}]
+for {set k 0} {$k < $stages} {incr k} {
+    set centre [expr {$x0 + $k * $width + $width / 2 - 0.25}]
+    lassign [lindex $inputs $k] inp inn mup mlp mun mln ffp ffn aup alp aun aln
+
+    # P side to the left, N side to the right, the same drawing mirrored
+    foreach {sign outputs gates} [list \
+            -1 [list PHP$k MUP$k MLP$k AUP$k ALP$k] [list $inp $mlp $mup $ffn $aln $aun] \
+            1 [list PHN$k MUN$k MLN$k AUN$k ALN$k] [list $inn $mln $mun $ffp $alp $aup]] {
+        lassign $outputs output main_upper main_lower aux_upper aux_lower
+        lassign $gates main_in main_pmos_gate main_nmos_gate aux_in aux_pmos_gate aux_nmos_gate
+
+        # devices
+        foreach u $columns {
+            device pfet_01v8_lvt [at $u] $yp {w 6.25 l 0.8 nf 1 topc 0 botc 1}
+            device nfet_01v8_lvt [at $u] $yn {w 6.25 l 0.8 nf 1 topc 1 botc 0}
+        }
+
+        # VDD and RL on the outer devices' sources
+        foreach u [list [expr {$main_outer + 0.545}] [expr {$aux_outer - 0.545}]] {
+            rect m1 [at [expr {$u - 0.115}]] [expr {$yp + 2.5}] [at [expr {$u + 0.115}]] [expr {$yp + 4.6}]
+            rect m1 [at [expr {$u - 0.115}]] [expr {$y0 + 1.5}] [at [expr {$u + 0.115}]] [expr {$yn - 2.5}]
+        }
+
+        # series and output jumpers between neighbouring columns, in both rows
+        foreach y [list $yp $yn] {
+            foreach {outer inner} [list $main_outer $main_inner $main_inner $aux_inner $aux_inner $aux_outer] {
+                rect m1 [at [expr {$inner + 0.5}]] [expr {$y - 0.3}] [at [expr {$outer - 0.5}]] [expr {$y + 0.3}]
+            }
+        }
+
+        # outputs: both drains of the inner pairs, and the four internal nodes
+        via1 [at $output_jumper] $yp
+        via1 [at $output_jumper] $yn
+        rect m2 [at [expr {$output_jumper - 0.14}]] $yn [at [expr {$output_jumper + 0.14}]] $yp
+        via2 [at $output_jumper] [track_of $output]
+        stub [expr {$main_jumper + 0.3}] $yp $main_upper
+        stub [expr {$main_jumper - 0.3}] $yn $main_lower
+        stub [expr {$aux_jumper + 0.3}] $yp $aux_upper
+        stub [expr {$aux_jumper - 0.3}] $yn $aux_lower
+
+        # inputs: inner gates across the channel, outer gates from their pads
+        gate_column $main_inner $main_in
+        gate_column $aux_inner $aux_in
+        stub [expr {$main_outer + 0.23}] $pad_p $main_pmos_gate
+        stub [expr {$main_outer - 0.23}] $pad_n $main_nmos_gate
+        stub [expr {$aux_outer + 0.23}] $pad_p $aux_pmos_gate
+        stub [expr {$aux_outer - 0.23}] $pad_n $aux_nmos_gate
+    }
+}
+
+# Labels
+
+label_on VDD m1 [expr {$x0 - 0.5}] [expr {$yp + 4.5}] $x_end [expr {$yp + 5.5}] 1
+label_on VSS m1 [expr {-$ring_x - 0.25}] [expr {$ring_bottom - 0.25}] [expr {$ring_x + 0.25}] [expr {$ring_bottom + 0.25}] 2
+foreach side {P N} first {4 11} {
+    for {set k 0} {$k < $stages} {incr k} {
+        set y [track_of PH$side$k]
+        label_on PH$side$k m3 [expr {$x_end - 1.0}] [expr {$y - 0.15}] $x_end [expr {$y + 0.15}] [expr {$first + $k}]
+        foreach group {MU ML AU AL} {
+            set y [track_of $group$side$k]
+            label_on $group$side$k m3 [expr {$x_end - 1.0}] [expr {$y - 0.15}] $x_end [expr {$y + 0.15}]
+        }
+    }
+}
+label_on RL m1 [expr {$bus_rl + 1.0}] [expr {$y0 + 1.0}] [expr {$bus_rl + 3.0}] [expr {$y0 + 2.0}]
+
+# back to the origin
+box values 0 0 [um 2000] [um 2000]
+select area
+move w [um $base]
+move s [um $base]
+select clear
+
+select top cell
+set bbox [box values]
+set per_um [expr {[magic::u2i 1]}]
+puts "ring_ff: [expr {([lindex $bbox 2] - [lindex $bbox 0]) / $per_um}] x [expr {([lindex $bbox 3] - [lindex $bbox 1]) / $per_um}] um"
+drc catchup
+puts "ring_ff: [drc listall count total] Magic DRC errors"
+save $out/ring_ff.mag
+gds write $out/ring_ff.gds
+quit -noprompt
