@@ -38,9 +38,10 @@ cckn ckn 0 5f
 .save v(xdut.php0) v(xdut.php1) v(xdut.phn0) v(xdut.phn1)
 .save @m.xdut.xgm.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xgm.xmtn.msky130_fd_pr__pfet_01v8[id]
 
-* a looser reltol halves the timepoints and moves the ring period by 0.2%
+* a looser reltol halves the timepoints and moves the ring period by 0.2%; 11 us
+* leaves a microsecond past the row's limit to see the tails stay settled
 .options klu reltol=2e-3
-.tran 1n 14u
+.tran 1n 11u
 
 .control
 set num_threads=1
