@@ -55,7 +55,8 @@ $(BUILD)/layout/ring_ff.mag: layout/ring_ff.tcl
 layout-png: doc/ring_layout.png doc/ring_ff_layout.png
 
 # each ring as Magic extracts it for signoff, and the same with its parallel fingers
-# joined, which the channel's benches simulate (one instance a mirror device, not 24)
+# joined, which the channel's benches simulate (one instance a mirror device, not 24);
+# ring_ff's couplings under 1 fF also go to ground (doc/runtime.md)
 .PHONY: extract
 extract: $(BUILD)/extracted/ring_merged.spice $(BUILD)/extracted/ring_ff_merged.spice
 
@@ -65,7 +66,7 @@ $(BUILD)/extracted/ring_merged.spice: $(BUILD)/layout/ring.mag scripts/fingers.t
 
 $(BUILD)/extracted/ring_ff_merged.spice: $(BUILD)/layout/ring_ff.mag scripts/fingers.tcl spice/ring_ff.spice $(BUILD)/xschem/ff_stage.spice $(BUILD)/xschem/ring_mirror.spice
 	signoff extract signoff/ring_ff.toml ring_ff
-	tclsh scripts/fingers.tcl $(BUILD)/extracted/ring_ff.spice $@
+	tclsh scripts/fingers.tcl -lump 1f $(BUILD)/extracted/ring_ff.spice $@
 
 # datasheet curves: gain against supply, the model's spectrum and the transfer curve
 datasheet-plots: all
@@ -98,7 +99,8 @@ signoff: all
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the supply, temperature and
-# process ranges, outside CI; doc/crossings.md records what they print
+# process ranges, and the second mode's start-up, outside CI; doc/crossings.md
+# records what they print
 CROSSINGS  := ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh
 JOBS       ?= 4
 
@@ -109,10 +111,16 @@ crossings: all
 			-j $(JOBS) --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || exit 1; \
 		cat $(BUILD)/crossings/$$bench.log; \
 	done
+	signoff sim signoff/crossings/trovco_ff_crossings.toml startup --corner $(CROSSINGS) \
+		-j $(JOBS) --out $(BUILD)/crossings/ff_startup > $(BUILD)/crossings/ff_startup.log 2>&1 \
+		|| { cat $(BUILD)/crossings/ff_startup.log; exit 1; }
+	cat $(BUILD)/crossings/ff_startup.log
 
 # second mode's records outside CI: five DC levels at the two extreme corners and
-# the zero-input supply shift with two mismatch samples a corner; every run is
-# printed before the target fails on any that did
+# the zero-input supply shift with two mismatch samples a corner. signoff sim
+# judges supply_current, set at tt only, at ss_cold and ff_hot too, so the levels
+# command's exit status is not used. Those runs must each print their figures
+# instead, and dc_levels must be met. Every run is printed before the target fails.
 .PHONY: ff-records
 FF_CONFIG  := signoff/trovco_ff.toml
 FF_JOBS    ?= 2
@@ -122,8 +130,14 @@ ff-records: all
 	@mkdir -p $(FF_RECORDS)
 	@status=0; \
 	signoff sim $(FF_CONFIG) levels --corner ss_cold,ff_hot -j $(FF_JOBS) \
-		--out $(FF_RECORDS)/levels > $(FF_RECORDS)/levels.log 2>&1 || status=1; \
+		--out $(FF_RECORDS)/levels > $(FF_RECORDS)/levels.log 2>&1; \
 	cat $(FF_RECORDS)/levels.log; \
+	for corner in ss_cold ff_hot; do \
+		grep -q "^levels $$corner: errors=" $(FF_RECORDS)/levels.log \
+			|| { echo "ff-records: levels at $$corner printed no figures"; status=1; }; \
+	done; \
+	grep -q '^row dc_levels, met' $(FF_RECORDS)/levels.log \
+		|| { echo "ff-records: dc_levels is not met at ss_cold and ff_hot"; status=1; }; \
 	signoff sim $(FF_CONFIG) supply --corner tt,ss_cold,ff_hot --samples 2 -j $(FF_JOBS) \
 		--out $(FF_RECORDS)/supply > $(FF_RECORDS)/supply.log 2>&1 || status=1; \
 	cat $(FF_RECORDS)/supply.log; \

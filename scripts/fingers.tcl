@@ -1,9 +1,10 @@
-# Extracted netlist with the fingers of each device joined into one instance
+# Extracted netlist with the fingers of each device joined into one instance, and its
+# small coupling capacitors moved to ground
 
 source [file join [file dirname [file normalize [info script]]] idleview.tcl]
 
 namespace eval ::fingers {
-    namespace export number merge
+    namespace export number merge lump
 }
 
 # A SPICE number with its scale suffix
@@ -127,9 +128,58 @@ proc ::fingers::merge {text} {
     return [join $result \n]
 }
 
+# The netlist text with every capacitor under LIMIT (farads) between two nets other
+# than GROUND replaced by the same capacitance from each of those nets to GROUND, one
+# capacitor a net at the end of its subcircuit. Each net keeps its total capacitance.
+# Returns the text and the number of capacitors moved.
+proc ::fingers::lump {text limit ground} {
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "lump limit \"$limit\" is not a positive number"
+    }
+    set result {}
+    set moved 0
+    set found 0
+    set grounded {}
+    foreach line [idleview::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".ends"} {
+            foreach net [dict keys $grounded] {
+                lappend result [format "Clump_%s %s %s %.6g" $net $net $ground [dict get $grounded $net]]
+            }
+            set grounded {}
+        }
+        if {[string match c* $first] && [llength $words] >= 4} {
+            lassign $words name a b value
+            if {$a eq $ground || $b eq $ground} {
+                incr found
+            }
+            set farads [number $value]
+            if {$a ne $ground && $b ne $ground && $a ne $b && $farads < $limit} {
+                dict set grounded $a [expr {[expr {[dict exists $grounded $a] ? [dict get $grounded $a] : 0.0}] + $farads}]
+                dict set grounded $b [expr {[expr {[dict exists $grounded $b] ? [dict get $grounded $b] : 0.0}] + $farads}]
+                incr moved
+                continue
+            }
+        }
+        lappend result $line
+    }
+    if {[dict size $grounded] > 0} {
+        error "capacitors outside a subcircuit"
+    }
+    if {$found == 0} {
+        error "no capacitor touches $ground"
+    }
+    return [list [join $result \n] $moved]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set limit ""
+    if {[lindex $argv 0] eq "-lump"} {
+        set argv [lassign $argv - limit]
+    }
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/fingers.tcl EXTRACTED.spice MERGED.spice"
+        puts stderr "usage: tclsh scripts/fingers.tcl ?-lump FARADS? EXTRACTED.spice MERGED.spice"
         exit 1
     }
     lassign $argv source target
@@ -138,8 +188,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set text [read $channel]
         close $channel
         set merged [fingers::merge $text]
+        set note "parallel fingers joined"
+        if {$limit ne ""} {
+            lassign [fingers::lump $merged [fingers::number $limit] VSS] merged moved
+            append note ", $moved coupling capacitors under $limit moved to VSS"
+        }
         set channel [open $target.tmp w]
-        puts $channel "* written by scripts/fingers.tcl from [file tail $source]: parallel fingers joined"
+        puts $channel "* written by scripts/fingers.tcl from [file tail $source]: $note"
         puts -nonewline $channel $merged
         close $channel
         file rename -force $target.tmp $target

@@ -44,6 +44,42 @@ test fingers-unbalanced {a subcircuit without .ends fails} -body {
     fingers::merge ".subckt m A\nX1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"
 } -returnCodes error -result {unbalanced .subckt and .ends}
 
+set coupled [join {
+    {.subckt r A B C VSS}
+    {C1 A B 0.2f}
+    {C2 A C 3e-16}
+    {C3 B C 2f}
+    {C4 A VSS 5f}
+    {C5 C VSS 1.5e-15}
+    {.ends r}
+} \n]
+
+test fingers-lump {couplings under the limit go to VSS on both nets, summed a net; larger ones stay} -body {
+    lassign [fingers::lump $coupled 1e-15 VSS] text moved
+    list $moved [lrange [split $text \n] 1 end]
+} -result {2 {{C3 B C 2f} {C4 A VSS 5f} {C5 C VSS 1.5e-15} {Clump_A A VSS 5e-16} {Clump_B B VSS 2e-16} {Clump_C C VSS 3e-16} {.ends r}}}
+
+test fingers-lump-limit {the limit is strict: a coupling at it stays, one under it moves} -body {
+    lassign [fingers::lump $coupled 2e-15 VSS] text moved
+    list $moved [lsearch -inline [split $text \n] C3*]
+} -result {2 {C3 B C 2f}}
+
+test fingers-lump-higher {a limit above every coupling moves all three} -body {
+    lindex [fingers::lump $coupled 3e-15 VSS] 1
+} -result 3
+
+test fingers-lump-garbled {a garbled capacitance fails} -body {
+    fingers::lump ".subckt r A B VSS\nC1 A B 2x\nC2 A VSS 1f\n.ends r" 1e-15 VSS
+} -returnCodes error -result {"2x" is not a number}
+
+test fingers-lump-no-ground {a netlist where nothing reaches the ground net fails} -body {
+    fingers::lump ".subckt r A B GND\nC1 A B 0.2f\nC2 A GND 1f\n.ends r" 1e-15 VSS
+} -returnCodes error -result {no capacitor touches VSS}
+
+test fingers-lump-bad-limit {a limit that is not a positive number fails} -body {
+    fingers::lump $coupled -1 VSS
+} -returnCodes error -result {lump limit "-1" is not a positive number}
+
 test fingers-missing-file {the command refuses a missing netlist and writes nothing} -body {
     set target [support::path fingers_out.spice]
     file delete -force $target
