@@ -1,7 +1,7 @@
 # Channel with its samplers held in reset, as the rings see them
 
 namespace eval ::idleview {
-    namespace export sampler readout channel
+    namespace export sampler readout channel ffdeck
 
     # Devices that an unclocked sampler shows its inputs: the tail, both input
     # pairs and the resets of the NMOS pair's drains
@@ -9,6 +9,11 @@ namespace eval ::idleview {
 
     # With CLK low, AP and AN are cleared to CLK
     variable held {CLK VSS AP VSS AN VSS}
+
+    # Channel and readout of each mode
+    variable modes {first {channel readout} ff {channel_ff readout_ff}}
+
+    variable here [file dirname [file normalize [info script]]]
 }
 
 proc ::idleview::lines {text} {
@@ -112,10 +117,62 @@ proc ::idleview::rename {text name new swaps} {
     return [join $out \n]
 }
 
-proc ::idleview::readout {text} {
-    return [rename $text readout readout_idle {saff saff_idle}]
+proc ::idleview::names {mode} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "no mode $mode, only [join [dict keys $modes] { and }]"
+    }
+    return [dict get $modes $mode]
 }
 
-proc ::idleview::channel {text} {
-    return [rename $text channel channel_idle {readout readout_idle}]
+proc ::idleview::readout {text {mode first}} {
+    set name [lindex [names $mode] 1]
+    return [rename $text $name ${name}_idle {saff saff_idle}]
+}
+
+proc ::idleview::channel {text {mode first}} {
+    lassign [names $mode] name readout
+    return [rename $text $name ${name}_idle [list $readout ${readout}_idle]]
+}
+
+# The supply deck of the first mode moved onto channel_ff_idle: its ring probes as
+# ffdeck::convert moves them, and its start kick, at the deck's own level, across
+# the two sides of each ring's stage 0. Fails on a deck that has no channel_idle,
+# more than one, no kick, or a first-mode node that this does not move.
+proc ::idleview::ffdeck {text} {
+    variable here
+    if {![namespace exists ::ffdeck]} {
+        source [file join $here ffdeck.tcl]
+    }
+
+    set instances 0
+    set kicks 0
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*xdut\s} $line]} {
+            if {![regsub {\s+channel_idle\s*$} $line { channel_ff_idle} line]} {
+                error "the instance xdut is not channel_idle: $line"
+            }
+            incr instances
+        }
+        if {[regexp {^\s*\.ic\s+v\(xdut\.xringp\.p0\)=(\S+)\s+v\(xdut\.xringn\.p0\)=(\S+)\s*$} $line -> high other]} {
+            if {$high ne $other} {
+                error "the kick differs between the rings: $line"
+            }
+            set line ".ic v(xdut.pp0)=$high v(xdut.pn0)=0 v(xdut.np0)=$high v(xdut.nn0)=0"
+            incr kicks
+        }
+        set line [string map $::ffdeck::probes $line]
+        if {[regexp -nocase {xdut\.(php[0-6]|phn[0-6]|xring[pn]\.)} $line node]} {
+            error "no second-mode node for $node in: $line"
+        }
+        lappend out $line
+    }
+    if {$instances != 1} {
+        error "the deck has $instances channel_idle instances, not one"
+    }
+    if {$kicks != 1} {
+        error "the deck has $kicks ring kicks, not one"
+    }
+    return [join $out \n]
 }

@@ -137,6 +137,31 @@ The specification sets its 500 uA at tt and 1.8 V only, so none of these figures
 
 The logic's Liberty is the one nearest each crossing (`doc/failures/logic-liberty-mixed-process.md`). ss_cold_nom and ss_cold_rclow take ss_n40C_1v60, ff_hot_low and ff_hot_rchigh ff_100C_1v65, sf_cold, fs_cold and both tt crossings tt_025C_1v80, and sf_hot and fs_hot tt_100C_1v80. The levels bench could not finish at the four sf and fs crossings before that rule.
 
+## Start-up of the second mode
+
+The second mode, channel_ff, has the feed-forward cascode ring and its readout on both sides. Its start-up bench is `startup` in `signoff/trovco_ff.toml`: `benches/ffmode.tcl` runs the first mode's `benches/startup.sp` on channel_ff, with the deck's ring probes moved to the two sides of each ring's stage 0 (`scripts/ffdeck.tcl`), and judges it with the same post script, `benches/startup.tcl`. The crossings are the ten above, in `signoff/crossings/trovco_ff_crossings.toml`, which includes `signoff/trovco_ff.toml`, and `make crossings` runs this bench after the first mode's. The figures below come from one command on 2026-12-23, two runs at a time, on the circuit of commit e913c73, whose ring_ff is its first drawing (extracted, capacitance only), the one that ran at 34.9 MHz at tt (`doc/failures/ring-ff-wiring.md`):
+
+```
+signoff sim signoff/crossings/trovco_ff_crossings.toml startup --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 2 --out build/h3/ff_crossings/startup
+```
+
+The ten runs took 18.3 minutes of wall time and 36.2 CPU minutes in all, measured with `/usr/bin/time` around the command on a machine running other simulations, and 2.7 to 4.5 minutes each.
+
+| Crossing | Rings running (us) | Tails settled (us) | `t_start_us` | Last to settle |
+|---|---|---|---|---|
+| ss_cold_nom | 1.944 | 4.724 | 4.724 | tail_p |
+| ff_hot_low | 1.847 | 5.738 | 5.738 | tail_p |
+| sf_cold | 1.795 | 4.203 | 4.203 | tail_p |
+| fs_cold | 1.798 | 3.132 | 3.132 | tail_p |
+| sf_hot | 1.982 | 6.211 | 6.211 | tail_p |
+| fs_hot | 2.048 | 6.104 | 6.104 | tail_p |
+| ss_cold_rclow | 1.944 | 5.157 | 5.157 | tail_p |
+| ff_hot_rchigh | 1.847 | 5.415 | 5.415 | tail_p |
+| tt_rclow | 1.623 | 3.761 | 3.761 | tail_p |
+| tt_rchigh | 1.623 | 3.919 | 3.919 | tail_p |
+
+The mode's start-up row (at most 10 us) holds at every crossing, and the latest is sf_hot at 6.21 us. The bench has no mismatch, so both rings read alike and so do both tails, and the post names tail_p, the first of the tie. The tails set the time at every crossing, and they settle at the first mode's times to the three digits of its table, because bias and transconductor are the same circuits in both modes. The rings start within 0.04 us of the first mode's rings. The later drawings of ring_ff have not been run at the crossings.
+
 ## Summary
 
-No block stopped working at any crossing, and no row that applies there was missed. The supply current passes 500 uA at five crossings, where the specification does not set it. The one device that came within 50 mV of leaving saturation, the input device at fs_hot and ff_hot_low with the nfet_01v8_lvt mirror, was mended by moving the mirror to native NMOS. No crossing case needed a row of its own.
+No block stopped working at any crossing, and no row that applies there was missed. The supply current passes 500 uA at five crossings, where the specification does not set it. The one device that came within 50 mV of leaving saturation, the input device at fs_hot and ff_hot_low with the nfet_01v8_lvt mirror, was mended by moving the mirror to native NMOS. No crossing case needed a row of its own. The second mode starts within 6.21 us at every crossing.
