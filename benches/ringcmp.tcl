@@ -12,13 +12,15 @@ if {[catch {
     ringnoise::spiceinit $folder
 
     foreach name {cascode plain} {
-        set period [ringnoise::rest_period $folder $name $current]
+        set rest [ringnoise::rest_run $folder $name $current]
+        set period [dict get $rest period]
         set estimate [ringnoise::estimate $folder $name $current $period]
         set frequencies [dict get $estimate frequencies]
         set noise [dict get $estimate frequency_noise]
 
         lappend figures ${name}_f0_mhz [expr {1e-6 / $period}]
         lappend figures ${name}_idle_f0_mhz [expr {1e-6 / [dict get $estimate period]}]
+        lappend figures ${name}_vring [dict get $rest vring]
         foreach {label offset} {1mhz 1e6 10khz 1e4} {
             set density [spectrum::at $frequencies $noise $offset]
             lappend figures ${name}_pn_${label}_dbc [spectrum::phase_noise_dbc $density $offset]

@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
 namespace eval ::isf {
-    namespace export crossings targets interpolate quiet mean_period extend place delays shifts cycle_mean frequency_noise
+    namespace export crossings targets interpolate quiet mean_period extend place delays shifts cycle_mean frequency_noise \
+        half_cycle rms_difference
 }
 
 # Mid-swing crossing times of each named phase column, both edges or rising
@@ -255,6 +256,41 @@ proc ::isf::window_mean {pairs from to} {
         error "no crossings between $from and $to"
     }
     return [expr {$sum / $count}]
+}
+
+# Flat list of cycle fractions and values moved on by half a cycle, for the
+# other side of a differential stage
+proc ::isf::half_cycle {pairs} {
+    if {[llength $pairs] % 2} {
+        error "half_cycle needs pairs of fraction and value, got [llength $pairs] items"
+    }
+    set result {}
+    foreach {x h} $pairs {
+        if {![string is double -strict $x] || $x < 0 || $x >= 1} {
+            error "cycle fraction \"$x\" is not in \[0, 1)"
+        }
+        set moved [expr {$x + 0.5}]
+        lappend result [expr {$moved >= 1.0 ? $moved - 1.0 : $moved}] $h
+    }
+    return $result
+}
+
+# Root-mean-square difference of two isf on the same grid, over the rms of
+# the first
+proc ::isf::rms_difference {measured other} {
+    if {[llength $measured] != [llength $other] || [llength $measured] == 0} {
+        error "rms difference needs two lists of equal length, one value at least"
+    }
+    set sum 0.0
+    set norm 0.0
+    foreach a $measured b $other {
+        set sum [expr {$sum + ($a - $b) * ($a - $b)}]
+        set norm [expr {$norm + $a * $a}]
+    }
+    if {$norm == 0} {
+        error "rms difference against an isf that is zero everywhere"
+    }
+    return [expr {sqrt($sum / $norm)}]
 }
 
 # Mean over one cycle of a periodic function sampled at cycle fractions in

@@ -220,3 +220,40 @@ test isf-quiet {quiet where both powers are low, in either order of size} -body 
 test isf-quiet-lengths {samples of unequal count} -body {
     isf::quiet {1 2} {1} 1e-2 1e-4
 } -returnCodes error -result {quiet needs as many thermal as flicker samples, one at least}
+
+test isf-half-cycle {fractions moved on by half a cycle, wrapping at 1} -body {
+    isf::half_cycle {0.0 1.5 0.25 -2.0 0.75 3.0}
+} -result {0.5 1.5 0.75 -2.0 0.25 3.0}
+
+test isf-half-cycle-odd {a fraction without its value} -body {
+    isf::half_cycle {0.1 2.0 0.3}
+} -returnCodes error -result {half_cycle needs pairs of fraction and value, got 3 items}
+
+test isf-half-cycle-range {a fraction of a whole cycle} -body {
+    isf::half_cycle {1.0 2.0}
+} -returnCodes error -result {cycle fraction "1.0" is not in [0, 1)}
+
+test isf-rms-difference {relative to the first list, so the order matters} -body {
+    list [format %.4f [isf::rms_difference {2.0 0.0} {1.0 0.0}]] [format %.4f [isf::rms_difference {1.0 0.0} {2.0 0.0}]] \
+        [format %.4f [isf::rms_difference {1.0 1.0} {1.0 -1.0}]]
+} -result {0.5000 1.0000 1.4142}
+
+test isf-rms-difference-zero {a zero isf to compare against} -body {
+    isf::rms_difference {0.0 0.0} {1.0 0.0}
+} -returnCodes error -result {rms difference against an isf that is zero everywhere}
+
+test isf-rms-difference-lengths {lists of unequal length} -body {
+    isf::rms_difference {1.0 0.0} {1.0}
+} -returnCodes error -result {rms difference needs two lists of equal length, one value at least}
+
+test isf-crossings-difference {a difference of two phases crosses zero twice a cycle} -body {
+    set grid [support::grid 105e-9 0.05e-9]
+    set corners {0 -1.0}
+    for {set k 0} {$k < 5} {incr k} {
+        set rise [expr {5e-9 + $k * 20e-9}]
+        lappend corners $rise -1.0 [expr {$rise + 1e-9}] 1.0 [expr {$rise + 10e-9}] 1.0 [expr {$rise + 11e-9}] -1.0
+    }
+    lappend corners 105e-9 -1.0
+    set table [wrdata::read [support::write_wrdata isf_difference.data {time dph0} [list $grid [support::pwl $grid $corners]]]]
+    ps [lrange [dict get [isf::crossings $table dph0 0 105e-9] dph0] 0 3]
+} -result {5500.0 15500.0 25500.0 35500.0}

@@ -27,13 +27,57 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The flicker term treats each device's 1/f noise as a stationary source whose amplitude follows the device's bias around the cycle, which is the usual assumption and a second reason to call the figures estimates. The pulses and the noise come from stage 0 only, whose phase carries the level shifter where most others carry a dummy gate. The mirror is not pulsed, because its noise is a current into RL and is already counted in the transconductor's noise. On the schematic at tt, with the wire loads it then carried, a grid of 192 points with 154 pulses moved the 1 MHz frequency noise by 2% and the audio-band figure by 3% from the 96-point grid with 60 pulses, and a 96-point grid with 97 pulses by 8% and 5%, so the grid is good to about 0.4 dB (`doc/failures/ring-isf-simulator-floor.md` has the history). A pulse's phase shift still drifts by about 5% of its size during the third cycle, as RL recovers, so the shift read two cycles on may be a few percent short.
 
-`benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. Both rings carry the 27-device readout. The table comes from two runs on 2026-12-23: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot`, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic, and the same with `--schematic`, with both rings as schematics. All phase-noise figures are estimates.
+`benches/ringcmp.tcl` (bench `ringcmp`, print-only) runs both rings at 100 uA and prints each ring's rest frequency with clocked samplers (`*_f0_mhz`, as the ring bench measures it), its idle frequency, its ring voltage VDD - RL in the clocked run (`*_vring`), L at 1 MHz and 10 kHz, each device's share of S_f at 1 MHz and 1 kHz, and the rms frequency noise over 20 Hz to 20 kHz in Hz and in ppm of f0. Both rings carry the 27-device readout. The table comes from two runs on 2026-12-23: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot`, with the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic, and the same with `--schematic`, with both rings as schematics. All phase-noise figures are estimates.
 
 The datasheet gives the table of both runs (rest frequencies, the leads, L at 1 MHz and 10 kHz and the audio-band frequency noise of the three rings).
 
 At equal gate area and current the drawn cascode ring runs 9 to 13% faster than the plain ring, and the two schematics differ by 25 to 32%. The drawn ring's wiring adds 29 to 38 fF to every node, which takes away about half of the cascode cell's lead, and the plain ring, never drawn, carries only estimated wire loads. The reference finds the cascode ring 1.9 times faster (Section 3.2); here the readout hangs the same fixed load on both rings and the plain ring settles at a lower ring voltage (0.79 V against 1.0 V at tt), so its wider devices run with more overdrive.
 
 The noise estimates no longer favour the cascode ring as they did with the 33-device readout. At tt and ff_hot the drawn cascode ring and the plain ring lie within 0.8 dB of each other at 1 MHz and 10 kHz, and against its own frequency the cascode ring's audio-band noise is 11% and 19% lower. At ss_cold it is 5% higher (3.02 against 2.86 ppm). The schematic of the cascode ring at ss_cold reads 10 dB worse than either, which we have not traced; the estimate's pulses sit near the simulator's floor on the lighter nodes of the undrawn ring (`doc/failures/ring-isf-simulator-floor.md`), so that one figure is held in doubt. The device shares that the bench prints move between corners, but the two inner devices always carry most of the thermal term, and the inner NMOS and the outer NMOS, whose source sits on RL, most of the flicker term. The runs took 532 and 493 CPU seconds for three corners each.
+
+### Differential rings
+
+The second mode's ring_ff and the plain feed-forward ring of the comparison below (`spice/plain_ff_ring.spice`) go through the same four steps with three changes.
+
+- The phase is read from the differences PHP_k - PHN_k, which cross zero 14 times a period like the seven phases of a single-ended ring. Stage 0's cycle starts where PHP0 - PHN0 rises through zero.
+- A stage holds 16 devices (8 in the plain version), and several of them share a port, so the currents of the held sources no longer separate them. The 96 held copies of the leaf cell sit in one .noise run whose output is the sum of the currents of the sources on VDD, RL, OUTP and OUTN of every copy (VDD and RL in the plain version). Every device touches exactly one of those ports, so its whole drain noise reaches the output, and ngspice's per-device output noise (the `onoise.m.x<k>.xm<n>...` vectors that a summary count of 1 makes it write) gives each device its own density. `ringnoise::check_summed` stops a run whose ring description breaks that rule.
+- Only the p side of stage 0 is pulsed. Each n-side device takes the ISF of its p-side twin moved on by half a cycle, since the n side runs the same waveforms half a period later. Its noise is still read on its own.
+
+At tt we ran the bench once with both sides pulsed (`signoff sim signoff/trovco_ff.toml ringcmp --corner tt --at twins=1`, 2026-12-23), on the first drawing of ring_ff, extracted, which ran at 35.0 MHz here (`doc/failures/ring-ff-wiring.md`). Over all n-side devices together the measured ISF lies 3.0% rms from the mirrored one in ring_ff and 6.2% in the plain ring, probably because the level shifter's trimmed gate on PHP0 loads the two sides of stage 0 unequally. Put in place of the measured one, the mirrored ISF moves L at 1 MHz and 10 kHz by 0.1 dB and the audio-band frequency noise by 0.6% in ring_ff and 1.4% in the plain ring. Pulsing both sides also moved the plain ring's own audio-band figure by 1.8% from the run that pulses one side, which is the pulse grid's own scatter.
+
+## Four rings compared
+
+The plain feed-forward ring is the second mode's counterpart of the plain ring. Its stage (`xschem/ff_plain_stage.sch`) has a main and an auxiliary plain inverter on each side, each device a 12.5/0.8 um lvt device of 10 um2, so 80 um2 a stage as in ff_stage, ring_stage and plain_stage. The auxiliary inverter of side P is driven from PHN of stage k-2, as in ring_ff. The ring is never drawn and carries 3 fF of estimated wire on every phase and 5 fF on RL. Both feed-forward rings carry `spice/readout_ff.spice`, whose sampler k compares PHP_k with PHN_k, so each phase sees one sampler input where a single-ended phase sees two.
+
+The bench `ringcmp` of `signoff/trovco_ff.toml` (`benches/ringcmp_ff.tcl`) prints for ring_ff (`ff_*`) and the plain feed-forward ring (`plain_ff_*`) the same figures as the first mode's `ringcmp`, with the device shares summed over both sides. The table gathers the four rings at 100 uA. Every phase-noise figure is an estimate, and the frequency noise over 20 Hz to 20 kHz is given in ppm of the ring's own rest frequency. The runs, all on 2026-12-23, are:
+
+- A: `signoff sim signoff/trovco.toml ringcmp --corner tt,ss_cold,ff_hot`, the cascode ring extracted from its layout (capacitance only) and the plain ring as a schematic. Its figures match those of the datasheet to every printed digit.
+- B: `signoff sim signoff/trovco_ff.toml ringcmp --corner tt,ss_cold,ff_hot --schematic`, both feed-forward rings as schematics.
+- C: `signoff sim signoff/trovco_ff.toml ringcmp --corner tt,ss_cold,ff_hot`, ring_ff extracted (capacitance only) from the kept layout of `doc/failures/ring-ff-wiring.md` (1.0 um track pitch) with `make extract`, and the plain feed-forward ring as a schematic. Its plain-ring figures equal those of run B.
+
+| Ring | Simulated as | Corner | f0 | Vring | L at 1 MHz | L at 10 kHz | FM, 20 Hz to 20 kHz | Run |
+|---|---|---|---|---|---|---|---|---|
+| Plain | schematic | tt | 39.64 MHz | 0.783 V | -127.1 dBc/Hz | -86.5 dBc/Hz | 2.84 ppm | A |
+| | | ss_cold | 38.42 MHz | 0.879 V | -128.7 dBc/Hz | -87.0 dBc/Hz | 2.86 ppm | A |
+| | | ff_hot | 38.18 MHz | 0.719 V | -126.0 dBc/Hz | -85.7 dBc/Hz | 3.23 ppm | A |
+| Cascode | extracted | tt | 43.36 MHz | 1.003 V | -126.9 dBc/Hz | -86.4 dBc/Hz | 2.53 ppm | A |
+| | | ss_cold | 43.49 MHz | 1.073 V | -128.2 dBc/Hz | -86.6 dBc/Hz | 3.02 ppm | A |
+| | | ff_hot | 42.19 MHz | 0.961 V | -126.8 dBc/Hz | -86.5 dBc/Hz | 2.63 ppm | A |
+| ring_ff | schematic | tt | 54.70 MHz | 0.933 V | -124.4 dBc/Hz | -83.8 dBc/Hz | 2.90 ppm | B |
+| | | ss_cold | 55.39 MHz | 1.013 V | -124.6 dBc/Hz | -83.7 dBc/Hz | 3.02 ppm | B |
+| | | ff_hot | 50.59 MHz | 0.876 V | -123.8 dBc/Hz | -83.0 dBc/Hz | 3.76 ppm | B |
+| ring_ff | extracted | tt | 46.68 MHz | 0.930 V | -125.4 dBc/Hz | -85.0 dBc/Hz | 2.79 ppm | C |
+| | | ss_cold | 46.33 MHz | 1.011 V | -127.8 dBc/Hz | -87.0 dBc/Hz | 2.29 ppm | C |
+| | | ff_hot | 44.22 MHz | 0.872 V | -125.4 dBc/Hz | -84.9 dBc/Hz | 3.18 ppm | C |
+| Plain feed-forward | schematic | tt | 44.89 MHz | 0.750 V | -124.8 dBc/Hz | -84.4 dBc/Hz | 3.13 ppm | B |
+| | | ss_cold | 42.97 MHz | 0.846 V | -127.7 dBc/Hz | -87.0 dBc/Hz | 2.48 ppm | B |
+| | | ff_hot | 41.54 MHz | 0.682 V | -124.1 dBc/Hz | -83.9 dBc/Hz | 3.39 ppm | B |
+
+Noise Optimization of VCO-ADCs Based on Ring Oscillators with Cascoded Inverter Delay Cells expects the cascode cell in a feed-forward ring to run faster still than in the single-ended ring (Section 4). That holds here at every corner, but by little. Drawn, ring_ff runs 7.7%, 6.5% and 4.8% faster than the cascode ring at tt, ss_cold and ff_hot, and as schematics 9.8%, 9.5% and 6.4% (against the cascode schematic's 49.82, 50.59 and 47.56 MHz of the datasheet). At tt its wiring costs ring_ff 15% of its schematic frequency and the cascode ring 13%. Against the plain feed-forward ring of equal gate area, the cascode cell gains 22 to 29% as schematics, close to its 25 to 32% gain in the single-ended ring, but only 4 to 8% once ring_ff is drawn and the plain ring is not. The feed-forward path alone makes the plain ring 13% faster at tt (44.89 against 39.64 MHz).
+
+Section 3 of the same paper (Table 1, Figure 6) finds the differential feed-forward ring of plain inverters the lowest of its rings in input-referred noise at equal current, area and ring voltage. Our estimates do not show that. Taking the audio-band frequency noise in ppm of f0 as the measure, which is input-referred noise only if the rings have the same normalised gain (the paper's kd, about 2 for all of them, not measured here), the plain feed-forward ring is the highest of the four (the drawn rings extracted) at tt (3.13 ppm) and ff_hot (3.39 ppm), and only at ss_cold is it below the single-ended rings (2.48 ppm), though still above drawn ring_ff (2.29 ppm). The comparison is at equal current and gate area but not at equal ring voltage. Both plain rings settle 0.17 to 0.24 V below the cascode rings of their mode, and the feed-forward rings carry a different readout (one sampler input a phase instead of two). At tt drawn ring_ff reads 1.5 dB more than the drawn cascode ring at 1 MHz, 1.4 dB more at 10 kHz and 10% more in ppm, and at ss_cold it reads the least of the four. Note also that both cascode rings read more noise as schematics than drawn (ring_ff by 4 to 32% in ppm), which repeats what the first mode saw and is not explained. So the undrawn plain rings' figures may be pessimistic by a similar amount.
+
+Run A took 12.9 CPU minutes (its three corners ran side by side), B 15.7 and C 16.4, and the tt run with both sides pulsed 19.2.
 
 ## Ring share of the input noise
 
