@@ -139,28 +139,28 @@ The logic's Liberty is the one nearest each crossing (`doc/failures/logic-libert
 
 ## Start-up of the second mode
 
-The second mode, channel_ff, has the feed-forward cascode ring and its readout on both sides. Its start-up bench is `startup` in `signoff/trovco_ff.toml`: `benches/ffmode.tcl` runs the first mode's `benches/startup.sp` on channel_ff, with the deck's ring probes moved to the two sides of each ring's stage 0 (`scripts/ffdeck.tcl`), and judges it with the same post script, `benches/startup.tcl`. The crossings are the ten above, in `signoff/crossings/trovco_ff_crossings.toml`, which includes `signoff/trovco_ff.toml`, and `make crossings` runs this bench after the first mode's. The figures below come from one command on 2026-12-23, two runs at a time, on the circuit of commit e913c73, whose ring_ff is its first drawing (extracted, capacitance only), the one that ran at 34.9 MHz at tt (`doc/failures/ring-ff-wiring.md`):
+The second mode, channel_ff, has the feed-forward cascode ring and its readout on both sides. Its start-up bench is `startup` in `signoff/trovco_ff.toml`: `benches/ffmode.tcl` runs the first mode's `benches/startup.sp` on channel_ff, with the deck's ring probes moved to the two sides of each ring's stage 0 (`scripts/ffdeck.tcl`), and judges it with the same post script, `benches/startup.tcl`. The crossings are the ten above, in `signoff/crossings/trovco_ff_crossings.toml`, which includes `signoff/trovco_ff.toml`, and `make crossings` runs this bench after the first mode's. The figures below come from one command on 2026-12-23, four runs at a time, on commit f49fba4, whose ring_ff is the kept drawing of `doc/failures/ring-ff-wiring.md` (extracted, capacitance only, couplings under 1 fF moved to VSS):
 
 ```
-signoff sim signoff/crossings/trovco_ff_crossings.toml startup --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 2 --out build/h3/ff_crossings/startup
+signoff sim signoff/crossings/trovco_ff_crossings.toml startup --corner ss_cold_nom,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rclow,ff_hot_rchigh,tt_rclow,tt_rchigh -j 4 --out build/t3/crossings
 ```
 
-The ten runs took 18.3 minutes of wall time and 36.2 CPU minutes in all, measured with `/usr/bin/time` around the command on a machine running other simulations, and 2.7 to 4.5 minutes each.
+An earlier run of the same bench on the first drawing of ring_ff (34.9 MHz at tt) took 36.2 CPU minutes for the ten crossings, 2.7 to 4.5 minutes each, and gave the same tail times.
 
 | Crossing | Rings running (us) | Tails settled (us) | `t_start_us` | Last to settle |
 |---|---|---|---|---|
-| ss_cold_nom | 1.944 | 4.724 | 4.724 | tail_p |
-| ff_hot_low | 1.847 | 5.738 | 5.738 | tail_p |
-| sf_cold | 1.795 | 4.203 | 4.203 | tail_p |
-| fs_cold | 1.798 | 3.132 | 3.132 | tail_p |
-| sf_hot | 1.982 | 6.211 | 6.211 | tail_p |
-| fs_hot | 2.048 | 6.104 | 6.104 | tail_p |
-| ss_cold_rclow | 1.944 | 5.157 | 5.157 | tail_p |
-| ff_hot_rchigh | 1.847 | 5.415 | 5.415 | tail_p |
-| tt_rclow | 1.623 | 3.761 | 3.761 | tail_p |
-| tt_rchigh | 1.623 | 3.919 | 3.919 | tail_p |
+| ss_cold_nom | 1.945 | 4.725 | 4.725 | tail_p |
+| ff_hot_low | 1.809 | 5.738 | 5.738 | tail_p |
+| sf_cold | 2.143 | 4.203 | 4.203 | tail_p |
+| fs_cold | 1.813 | 3.132 | 3.132 | tail_p |
+| sf_hot | 1.942 | 6.211 | 6.211 | tail_p |
+| fs_hot | 2.092 | 6.104 | 6.104 | tail_p |
+| ss_cold_rclow | 1.945 | 5.157 | 5.157 | tail_p |
+| ff_hot_rchigh | 1.809 | 5.415 | 5.415 | tail_p |
+| tt_rclow | 1.619 | 3.760 | 3.760 | tail_p |
+| tt_rchigh | 1.619 | 3.918 | 3.918 | tail_p |
 
-The mode's start-up row (at most 10 us) holds at every crossing, and the latest is sf_hot at 6.21 us. The bench has no mismatch, so both rings read alike and so do both tails, and the post names tail_p, the first of the tie. The tails set the time at every crossing, and they settle at the first mode's times to the three digits of its table, because bias and transconductor are the same circuits in both modes. The rings start within 0.04 us of the first mode's rings. The later drawings of ring_ff have not been run at the crossings.
+The mode's start-up row (at most 10 us) holds at every crossing, and the latest is sf_hot at 6.21 us. The bench has no mismatch, so both rings read alike and so do both tails, and the post names tail_p, the first of the tie. The tails set the time at every crossing, and they settle at the first mode's times to the three digits of its table, because bias and transconductor are the same circuits in both modes. The rings run differentially from 1.62 to 2.14 us after the ramp starts.
 
 ## Summary
 

@@ -186,3 +186,69 @@ The noise and model benches take the rings' phase-noise estimate on different pu
 ## Test mode
 
 TEST_EN forces the inputs to the two test levels, and two 16-bit counters count each ring's rising edges over 64 sample clocks, then shift out on SO (`doc/logic.md`). The test-mode deck compares each ring with its own edges, so it runs at looser tolerances than the other channel decks, and its scanned counts are close to but not those of a converged run.
+
+## Second mode: feed-forward cascode ring
+
+In the second mode, `spice/channel_ff.spice`, the channel keeps its bias, switches, transconductor and logic, and each side has the differential feed-forward cascode ring `ring_ff` with its own readout in place of the single-ended ring (`doc/ring_ff.md`). Its pins are those of the first mode, and the logic reads the same 14-state code from samplers that compare the two sides of each stage. `signoff/trovco_ff.toml` holds the mode's three rows, and `signoff/ring_ff.toml` judges the drawn ring alone. These configurations have no locked rows, so their limits are the ones the plan sets for the mode.
+
+| Port of `ring_ff` | Description |
+|---|---|
+| VDD, VSS | supply |
+| IIN | mirror diode input, from the transconductor's drain |
+| PHP0..PHP6, PHN0..PHN6 | the two sides of each stage's output |
+
+The figures below put each of the mode's figures beside the first mode's. The first mode's come from the sign-off run of the Results section. The mode's come from these runs on 2026-12-23, with ring_ff extracted (capacitance only, couplings under 1 fF moved to VSS) and every other analog block from its schematic:
+
+- R1: `signoff run signoff/ring_ff.toml -j 2` on the kept drawing of `doc/failures/ring-ff-wiring.md` (DRC, LVS and the planted fault there).
+- R2: `signoff sim signoff/trovco_ff.toml ring_ff --corner tt,ss_cold,ff_hot` on commit f49fba4.
+- R3: `signoff sim signoff/trovco_ff.toml levels --corner tt` and `signoff sim signoff/trovco_ff.toml startup --corner tt,ss_cold,ff_hot` on commit 8ec4f59.
+- R4: `make ff-records` on commit 8ec4f59, which runs the five levels at ss_cold and ff_hot and the supply bench with two mismatch samples at every corner.
+
+| Figure | Limit | Corner | First mode | Second mode | Run |
+|---|---|---|---|---|---|
+| Ring rest frequency at 100 uA with the readout | at least 12 MHz | tt | 43.36 MHz | 46.68 MHz | R2 |
+| | | ss_cold | 43.49 MHz | 46.33 MHz | R2 |
+| | | ff_hot | 42.19 MHz | 44.22 MHz | R2 |
+| Drawn ring alone, with the readout's gate loads (`ring_f0`, `ring_ff_f0`) | at least 12 MHz | tt | 43.16 MHz | 46.2 MHz | R1 |
+| | | ss_cold | 43.32 MHz | 45.9 MHz | R1 |
+| | | ff_hot | 41.95 MHz | 43.7 MHz | R1 |
+| Ring voltage VDD - RL | | tt | 1.003 V | 0.930 V | R2 |
+| Frequency at 200 uA | | tt | 68.46 MHz | 73.98 MHz | R2 |
+| Five DC levels (`dc_levels`) | 0 errors | tt | 0 | 0 | R3 |
+| | | ss_cold | 0 | 0 | R4 |
+| | | ff_hot | 0 | 0 | R4 |
+| Level means at -0.8, -0.4, 0, 0.4 and 0.8 of full scale | | tt | -90.5, -45.25, 0.0, 45.0, 90.25 counts (the 0.4 ns run of `doc/runtime.md`) | -98.0, -49.0, 0.0, 48.75, 97.75 counts | R3 |
+| Supply current at 1.8 V, logic included (`supply_current`) | at most 500 uA | tt | 471.1 uA | 471.3 uA (428.3 analog, 43.0 logic) | R3 |
+| | not set | ss_cold | | 332.3 uA | R4 |
+| | not set | ff_hot | | 719.7 uA | R4 |
+| Start-up to bias settled and both rings running (`startup`) | at most 10 us | tt | 2.23 us | 2.23 us | R3 |
+| | | ss_cold | 3.62 us | 3.62 us | R3 |
+| | | ff_hot | 3.73 us | 3.73 us | R3 |
+| Zero-input shift from 1.62 to 1.98 V with mismatch, worst sample | at most 1% of the full-scale deviation | tt | 0.034% (8 samples) | 0.039% (2 samples) | R4 |
+| | | ss_cold | 0.061% (8 samples) | 0.039% (2 samples) | R4 |
+| | | ff_hot | 0.018% (8 samples) | 0.026% (2 samples) | R4 |
+
+The start-up times of both modes agree because the tails, which are the same circuits, settle last. The mode's rings run differentially 1.45 to 1.95 us after the ramp starts (R3), and at every crossing by 2.14 us (`doc/crossings.md`). The mode's gain is higher than the first mode's because ring_ff runs faster for the same current (60.4 to 60.9 counts at full scale a side at tt in R4, against 55.0 to 55.9).
+
+### Four rings compared
+
+At equal gate area a stage (80 um2), 100 uA into the mirror and the mode's own readout on every output node, the four rings compare as below. The cascode ring and ring_ff are extracted from their layouts, and the two plain rings are schematics. The runs and the method are in `doc/ring.md`, and every phase-noise figure is an estimate.
+
+| Ring | Corner | f0 | Vring | L at 1 MHz | L at 10 kHz | Frequency noise, 20 Hz to 20 kHz |
+|---|---|---|---|---|---|---|
+| Plain | tt | 39.64 MHz | 0.783 V | -127.1 dBc/Hz | -86.5 dBc/Hz | 2.84 ppm |
+| | ss_cold | 38.42 MHz | 0.879 V | -128.7 dBc/Hz | -87.0 dBc/Hz | 2.86 ppm |
+| | ff_hot | 38.18 MHz | 0.719 V | -126.0 dBc/Hz | -85.7 dBc/Hz | 3.23 ppm |
+| Cascode, extracted | tt | 43.36 MHz | 1.003 V | -126.9 dBc/Hz | -86.4 dBc/Hz | 2.53 ppm |
+| | ss_cold | 43.49 MHz | 1.073 V | -128.2 dBc/Hz | -86.6 dBc/Hz | 3.02 ppm |
+| | ff_hot | 42.19 MHz | 0.961 V | -126.8 dBc/Hz | -86.5 dBc/Hz | 2.63 ppm |
+| ring_ff, extracted | tt | 46.68 MHz | 0.930 V | -125.4 dBc/Hz | -85.0 dBc/Hz | 2.79 ppm |
+| | ss_cold | 46.33 MHz | 1.011 V | -127.8 dBc/Hz | -87.0 dBc/Hz | 2.29 ppm |
+| | ff_hot | 44.22 MHz | 0.872 V | -125.4 dBc/Hz | -84.9 dBc/Hz | 3.18 ppm |
+| Plain feed-forward | tt | 44.89 MHz | 0.750 V | -124.8 dBc/Hz | -84.4 dBc/Hz | 3.13 ppm |
+| | ss_cold | 42.97 MHz | 0.846 V | -127.7 dBc/Hz | -87.0 dBc/Hz | 2.48 ppm |
+| | ff_hot | 41.54 MHz | 0.682 V | -124.1 dBc/Hz | -83.9 dBc/Hz | 3.39 ppm |
+
+ring_ff is the fastest of the four at every corner, 4.8 to 7.7% ahead of the drawn cascode ring, as the reference expects, though its noise estimates are not the lowest at tt or ff_hot.
+
+![ring_ff layout](ring_ff_layout.png)
