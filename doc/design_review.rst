@@ -132,3 +132,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Medium
      - Every bench's ``minutes`` is at least eight times a quiet run, and the CPU cost itself is kept down (``doc/runtime.md``).
      - The whole ``signoff run`` of both configurations, where a time-out fails its row.
+   * - 25
+     - The budgets of the second mode were short. ring_ff holds 112 stage devices a ring instead of 28, so a channel deck's devices other than the samplers go from 238 to 406 and a point costs about 1.4 times as much, and the mode's rows came to about 28.5 CPU minutes against the 25 planned.
+     - Medium
+     - The mode runs only its shortest rows in CI (five DC levels and supply current at tt, start-up at every corner, and the drawn ring alone), with the levels at ss_cold and ff_hot and the supply shift as ``make ff-records``. The start-up deck of both modes ends at 11 us. The drawn ring_ff's couplings under 1 fF go to ground (``scripts/fingers.tcl -lump``), which cut a ring run's CPU by 31% and moved its frequency by 0.4%, and the floorplan of ``doc/failures/ring-ff-wiring.md`` took a phase net's wiring from 77 to 23 fF. The first full runs of the mode's decks on the first drawing took 13 CPU minutes for the levels and 10 for three start-ups.
+     - The CPU minutes of the mode's CI rows and of the whole clean-clone ``.ci/run`` in ``doc/runtime.md``.
+   * - 26
+     - A symmetric supply ramp seeds the differential mode of ring_ff only through the asymmetry of its two sides, and a common mode can grow as well, so the mode could start late or run with both sides in phase, where its samplers would read nothing.
+     - Medium
+     - Start-up is a row of the mode at every corner, judged on the difference of the two sides of each ring's stage 0, so a ring running in its common mode does not count as running.
+     - ``startup`` of ``signoff/trovco_ff.toml`` at tt, ss_cold and ff_hot (2.23, 3.62 and 3.73 us, the rings running differentially by 1.95 us), and the same bench at the ten crossings (at most 6.21 us, ``doc/crossings.md``). The ring bench prints the common-mode swing of stage 0 beside its differential swing (``doc/ring_ff.md``).

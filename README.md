@@ -17,7 +17,7 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner are in the datasheet (`doc/datasheet.md`), all from the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23. "Channel" below is the whole channel with the ring extracted from its layout and every other block from its schematic.
+The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). The channel has a second mode, `channel_ff`, with the differential feed-forward cascode ring `ring_ff` on both sides (`doc/ring_ff.md`), which is drawn and extracted too and has its own configurations, `signoff/ring_ff.toml` and `signoff/trovco_ff.toml`. Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner are in the datasheet (`doc/datasheet.md`), all from the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23. "Channel" below is the whole channel with the ring extracted from its layout and every other block from its schematic.
 
 | Row | Limit | Corners | Bench | Simulated as |
 |---|---|---|---|---|
@@ -41,6 +41,10 @@ The ring is drawn in Magic, and every bench that holds it simulates the extracte
 | Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown outputs | one run | logic | logic in Icarus |
 | Route violations, setup and hold slack (`flow_violations`, `flow_setup_slack`, `flow_hold_slack`) | 0, at least 0 ns, at least 0 ns | one run, slow and fast Liberty | flow | routed logic |
 | Routed logic with its slow and fast SDF (`flow_gate_level`) | 0 words that differ | one run | flow | routed logic |
+| Second mode: drawn ring_ff alone (`ring_ff_f0`, `signoff/ring_ff.toml`, with DRC, LVS and a planted layout fault) | at least 12 MHz | all three | ring_ff | extracted ring_ff |
+| Second mode: five DC levels (`dc_levels`, `signoff/trovco_ff.toml`) | 0 errors | tt (ss_cold and ff_hot by `make ff-records`) | levels | channel_ff |
+| Second mode: supply current at 1.8 V, analog and logic (`supply_current`, `signoff/trovco_ff.toml`) | at most 500 uA | tt | levels | channel_ff |
+| Second mode: start-up to bias settled and both rings running differentially (`startup`, `signoff/trovco_ff.toml`) | at most 10 us | all three | startup | channel_ff |
 
 Quick start, with the tools of Getting started on PATH:
 
@@ -59,9 +63,9 @@ The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE a
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the ring in Magic (`layout/ring.tcl`) into `build/layout/ring.mag` and a GDS beside it |
-| `make layout-png` | renders `doc/ring_layout.png` from that GDS with KLayout |
-| `make extract` | extracts the drawn ring with `signoff extract` and joins each mirror device's fingers into one instance (`scripts/fingers.tcl`) into `build/extracted/ring_merged.spice`, the netlist that the channel's benches simulate |
+| `make layout` | draws the ring and ring_ff in Magic (`layout/ring.tcl`, `layout/ring_ff.tcl`) into `build/layout/` with a GDS beside each |
+| `make layout-png` | renders `doc/ring_layout.png` and `doc/ring_ff_layout.png` from those GDS files with KLayout |
+| `make extract` | extracts the drawn ring with `signoff extract` and joins each mirror device's fingers into one instance (`scripts/fingers.tcl`) into `build/extracted/ring_merged.spice`, the netlist that the channel's benches simulate, and the same for ring_ff with its couplings under 1 fF moved to ground (`build/extracted/ring_ff_merged.spice`) |
 | `make channel` | builds the netlists and the logic, then runs the whole channel with its logic at typical over five DC levels and prints its counts and figures |
 | `make test` | runs the tests of the measurement scripts and the Icarus benches of the logic; the last line is `N passed, N failed` |
 | `make flow` | runs the stock OpenROAD flow on the logic (sky130hd, slow and fast Liberty, `flow/`) into `build/flow` |
@@ -69,7 +73,8 @@ The project needs the machine's EDA tools on PATH (xschem, ngspice with XSPICE a
 | `make sndr-levels` | runs the model at nine input levels from one set of block curves a corner (`model/levels.toml`), outside CI, and prints SNDR, SNR and THD against level with the peak SNDR and the extrapolated dynamic range (`doc/model.md`) |
 | `make gatelevel-faults` | runs the gate-level bench of the routed logic in `build/flow` with two planted timing faults, which it must catch |
 | `make headroom` | prints the operating-point margins of bias, transconductor and mirrors at typical |
-| `make crossings` | runs headroom, ring, sampler, start-up and noise at the ten crossings of `signoff/crossings/trovco_crossings.toml`, outside CI (`doc/crossings.md`) |
+| `make crossings` | runs headroom, ring, sampler, start-up and noise at the ten crossings of `signoff/crossings/trovco_crossings.toml`, and the second mode's start-up at the same crossings, outside CI (`doc/crossings.md`) |
+| `make ff-records` | runs the second mode's five DC levels at ss_cold and ff_hot and its supply shift with two mismatch samples at every corner, outside CI, and prints them (`doc/datasheet.md`) |
 | `make linearity` | runs a converged DC sweep of transconductor and rings on transistors beside the model at tt, ss_cold and ff_hot, outside CI, and fails if their THD differ by more than 3 dB (`doc/model.md`) |
 | `make signoff` | runs `signoff run signoff/trovco.toml`, every bench at every corner (its CPU time is in `doc/runtime.md`) |
 
@@ -79,14 +84,14 @@ CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff ru
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | leaf cells: bias, gm, tgate, testref, ring_mirror, ring_stage, saff, lvlshift, and plain_stage for the comparison ring |
-| `layout/` | the Magic script of the ring and the script of its picture |
-| `spice/` | the levels above them: ring, plain_ring, readout, channel, and the logic as an XSPICE block |
+| `xschem/` | leaf cells: bias, gm, tgate, testref, ring_mirror, ring_stage, ff_stage, saff, lvlshift, and plain_stage and ff_plain_stage for the comparison rings |
+| `layout/` | the Magic scripts of the two rings and the script of their pictures |
+| `spice/` | the levels above them: ring, plain_ring, readout, channel, their second-mode counterparts ring_ff, plain_ff_ring, readout_ff and channel_ff, and the logic as an XSPICE block |
 | `rtl/` | the logic in SystemVerilog, with its test mode |
 | `model/` | the real-number SystemVerilog model of the analog channel and the script of its block curves |
 | `flow/` | the OpenROAD flow configuration, SDC and the script that runs it |
 | `benches/` | one ngspice deck a bench, with its Tcl post script |
 | `scripts/` | measurement scripts (counts, levels, ramp, edges, settling, run cost, SNDR, test-mode scan, flow reports, gate-level simulation, logic power, datasheet curves, the idle-sampler view of the supply bench) |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `signoff/` | the configurations of the channel, of each drawn ring and of the second mode, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the scripts and the logic, with their inputs in `tests/cases/` |
 | `doc/` | the datasheet, design notes, the design review table, headroom, logic, model and flow notes, the datasheet curves and their gnuplot scripts (`doc/plots/`), and one note for each design failure in `doc/failures/` |
