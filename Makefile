@@ -44,11 +44,11 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/ring.mag $(BUILD)/layout/ring_ff.mag
 
-$(BUILD)/layout/ring.mag: layout/ring.tcl
+$(BUILD)/layout/ring.mag: layout/ring.tcl layout/mirror.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
 
-$(BUILD)/layout/ring_ff.mag: layout/ring_ff.tcl
+$(BUILD)/layout/ring_ff.mag: layout/ring_ff.tcl layout/mirror.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_ff.tcl </dev/null
 

@@ -263,6 +263,23 @@ proc ::ringnoise::transient {folder label name current stop injections} {
     return [wrdata::read [file join $folder $label.txt]]
 }
 
+# Copy K of a stage's leaf cell with every port but ground held at SAMPLE's voltage
+# by its own source v<port>_<k>, as deck lines
+proc ::ringnoise::held_copy {k sample ports stage} {
+    set text ""
+    set nodes {}
+    foreach port $ports {
+        if {$port eq "0"} {
+            lappend nodes 0
+            continue
+        }
+        lappend nodes ${port}_$k
+        append text [format "v%s_%d %s_%d 0 %.6f\n" $port $k $port $k [dict get $sample $port]]
+    }
+    append text "x$k [join $nodes { }] $stage\n"
+    return $text
+}
+
 # Noise power of each sense port of the leaf stage held at the given port
 # voltages, one {port spectrum} dict a sample, with the common frequencies
 proc ::ringnoise::stage_noise {folder name samples senses} {
@@ -278,16 +295,7 @@ proc ::ringnoise::stage_noise {folder name samples senses} {
     set runs {}
     set k 0
     foreach sample $samples {
-        set nodes {}
-        foreach port $ports {
-            if {$port eq "0"} {
-                lappend nodes 0
-                continue
-            }
-            lappend nodes ${port}_$k
-            append text [format "v%s_%d %s_%d 0 %.6f\n" $port $k $port $k [dict get $sample $port]]
-        }
-        append text "x$k [join $nodes { }] [dict get $ring stage]\n"
+        append text [held_copy $k $sample $ports [dict get $ring stage]]
         foreach port [lindex $senses $k] {
             append text "hsense_${port}_$k sense_${port}_$k 0 v${port}_$k 1\n"
             lappend runs [list $k $port]
@@ -337,16 +345,7 @@ proc ::ringnoise::element_noise {folder name samples} {
     append text "vref ref 0 dc 0 ac 1\nrref ref 0 1k noisy=0\nrsum sum 0 1 noisy=0\n"
     set k 0
     foreach sample $samples {
-        set nodes {}
-        foreach port $ports {
-            if {$port eq "0"} {
-                lappend nodes 0
-                continue
-            }
-            lappend nodes ${port}_$k
-            append text [format "v%s_%d %s_%d 0 %.6f\n" $port $k $port $k [dict get $sample $port]]
-        }
-        append text "x$k [join $nodes { }] [dict get $ring stage]\n"
+        append text [held_copy $k $sample $ports [dict get $ring stage]]
         foreach port $summed {
             append text "fsum_${port}_$k 0 sum v${port}_$k 1\n"
         }
