@@ -228,7 +228,7 @@ The figures below put each of the mode's figures beside the first mode's. The fi
 | | | ss_cold | 0.061% (8 samples) | 0.039% (2 samples) | R4 |
 | | | ff_hot | 0.018% (8 samples) | 0.026% (2 samples) | R4 |
 
-The start-up times of both modes agree because the tails, which are the same circuits, settle last. The mode's rings run differentially 1.45 to 1.95 us after the ramp starts (R3), and at every crossing by 2.14 us (`doc/crossings.md`). The mode's gain is higher than the first mode's because ring_ff runs faster for the same current (60.4 to 60.9 counts at full scale a side at tt in R4, against 55.0 to 55.9).
+The clean-clone `.ci/run` of commit 0661629 (2026-12-23, 17:37 to 18:20 UTC) ended SIGNOFF PASS on `signoff/ring_ff.toml` and `signoff/trovco_ff.toml` and read the same figures for the mode's CI rows: 0 level errors and 471.3 uA at tt, start-up in 2.226, 3.619 and 3.729 us, and `ring_ff_f0` of 46.20, 45.94 and 43.74 MHz at tt, ss_cold and ff_hot, with its planted fault caught. The start-up times of both modes agree because the tails, which are the same circuits, settle last. The mode's rings run differentially 1.45 to 1.95 us after the ramp starts (R3), and at every crossing by 2.14 us (`doc/crossings.md`). The mode's gain is higher than the first mode's because ring_ff runs faster for the same current (60.4 to 60.9 counts at full scale a side at tt in R4, against 55.0 to 55.9).
 
 ### Four rings compared
 

@@ -24,6 +24,20 @@ A bench's `minutes` only guards against a hung run, and busy machines have run t
 
 The clean-clone `.ci/run` of commit c70b038 (2026-12-23, 11:49 to 12:13 UTC, 8 cores, empty HOME, beside a copy of the shared folder) took 139.6 CPU minutes of user time and 1.3 of system time, 140.9 in all, measured with `/usr/bin/time -v` around the whole run, in 24.0 minutes of wall time, and ended SIGNOFF PASS on both configurations. The run of commit 8a95a23 (10:36 to 11:01 UTC) took 143.9 and 1.3 minutes in 24.8 minutes, and the run before it, on commit 9c76d65, failed on two bench faults since mended (`doc/datasheet.md`). That is over the 120 CPU minutes aimed at and over the budget of `signoff/pending`'s `ci_cpu_time`, so it stays listed; on a machine with 2 cores the run would take about 75 minutes of wall time, within CI's 120.
 
+## Second mode
+
+The second mode's rows in CI are the drawn ring_ff alone (`signoff/ring_ff.toml`), the five DC levels and the supply current at tt and the start-up at every corner (`signoff/trovco_ff.toml`). Its other figures are `make ff-records`. The mode's decks are the first mode's decks on channel_ff (`benches/ffmode.tcl`). Before the rows were written, whole runs of those decks at tt on the schematic ring_ff took 7.4 CPU minutes for the levels and 1.8 for the start-up, and with the first drawing of ring_ff 13.0 and 10.2 (three corners), 2026-12-23. The start-up deck of both modes then ended at 11 us instead of 14, the drawing's couplings under 1 fF went to ground (`doc/ring_ff.md`), and the floorplan was redrawn (`doc/failures/ring-ff-wiring.md`). On commit 8ec4f59 the levels at tt then took 5.4 CPU minutes and the three start-ups 5.6, measured with `/usr/bin/time` around `signoff sim`, and `signoff run signoff/ring_ff.toml` took 1.7, so the mode's CI rows come to 12.7 CPU minutes against the 15 planned. In the clean-clone run of commit 0661629 below, with the machine running other simulations, the same rows read 6.8, 4.9 and about 2 minutes from their run folders.
+
+| Bench of the mode | Simulated | Runs | CPU (min), commit 8ec4f59 | `minutes` |
+|---|---|---|---|---|
+| levels | 14.1 us at 0.4 ns, channel_ff with logic, then the logic's power | 1 (tt) | 5.4 | 60 |
+| startup | 11 us from a supply ramp, no logic | 3 | 5.6 | 40 |
+| `signoff/ring_ff.toml` | DRC, LVS, extraction, the drawn ring at three corners, one fault | | 1.7 | 10 |
+
+The clean-clone `.ci/run` of commit 0661629 (2026-12-23, 17:37 to 18:20 UTC, 8 cores, empty HOME) ended SIGNOFF PASS on all four configurations and took 215.4 CPU minutes of user time and 1.8 of system time, 217.3 in all, in 42.7 minutes of wall time. During that run the machine also ran the mode's start-up at the ten crossings and two ring runs, and every first-mode bench took longer than in the run of c70b038 although its deck had not changed: the ring bench 0.55 against 0.4 minutes, testmode 15.6 against 8.6, smallinput 23.0 against 12.6 in all. The CPU minutes of a whole run therefore follow the machine's load, and this one cannot be set against the 150 planned with the second mode. `ci_cpu_time` stays in `signoff/pending` with this figure. A second clean-clone run of commit 5f81830 on an otherwise idle machine was started at 18:23 UTC and had not finished when this note was written.
+
+## Benches of the first mode
+
 The table gives each bench's time in the run of 8a95a23, read from its run folders (first file to last file of each run). With every core busy a run's wall time is its CPU time within a few percent, and the ramp's two parts run side by side, so its CPU is twice its wall time. Single runs on a quieter machine took about half as long: testmode 4.6 minutes at tt and agreement 7.8 minutes (`signoff sim`, 2026-12-23). Every bench's `minutes` is at least eight times its longest run here.
 
 | Bench | Simulated | Runs | Longest run (min) | All runs (min) | `minutes` |

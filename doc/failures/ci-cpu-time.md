@@ -58,6 +58,8 @@ The samplers take three quarters of the time (462 of the channel's 700 transisto
 12. **Ring points of the model at 0.2 ns.** The model bench reads seven ring points at 0.1 ns steps over four sample periods, about 4 of its 5 to 6.5 CPU minutes. At 0.2 ns the run at tt took 217 CPU s against about 300 s, but the model's THD moved from -74.9 to -77.2 dB, 2.3 dB of the 3 dB within which it must agree with `make linearity`. Dropped.
 13. **Test-mode deck at 2 ns steps.** The deck's figure compares each ring's scanned count with its own edges. At steps of at most 2 ns it still read 0 counts at tt (1471 and 1177 edges), but took 368 CPU s against 273 s at 1 ns on a machine with a similar load, because gear's truncation error and not the bound set its steps. Dropped.
 
+14. **Start-up deck to 11 us.** The start-up row's limit is 10 us and no corner or crossing of either mode starts later than 6.21 us (`doc/crossings.md`), so the deck now ends at 11 us instead of 14, which leaves a microsecond past the limit to see the tails stay settled. It saves a fifth of each start-up run, about 1 CPU minute for each mode's three corners. Kept.
+
 ## What is left
 
 The clean-clone run of commit 8a95a23 took 143.9 CPU minutes and 24.8 minutes of wall time on 8 cores (`doc/runtime.md`), against 307 before attempts 7 to 11. The agreement, testmode, ramp and model benches, with the model's fault runs, take about 100 of those minutes. Each is either a whole-channel deck of 14 to 60 us at the steps its figures need or seven ring points at 0.1 ns, and the samplers still take about half of every channel deck's point. What would cut further changes what is signed off: a shorter test-mode window than the 64 sample clocks of the specification, or fewer ring points in the model.
