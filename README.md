@@ -17,7 +17,7 @@ The transconductor's drains steer the two rings in opposite directions. Each rin
 
 ## Results
 
-The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). The channel has a second mode, `channel_ff`, with the differential feed-forward cascode ring `ring_ff` on both sides (`doc/ring_ff.md`), which is drawn and extracted too and has its own configurations, `signoff/ring_ff.toml` and `signoff/trovco_ff.toml`. Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner are in the datasheet (`doc/datasheet.md`), all from the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23. "Channel" below is the whole channel with the ring extracted from its layout and every other block from its schematic.
+The ring is drawn in Magic, and every bench that holds it simulates the extracted layout (capacitance only). The channel has a second mode, `channel_ff`, with the differential feed-forward cascode ring `ring_ff` on both sides (`doc/ring_ff.md`), which is drawn and extracted too and has its own configurations, `signoff/ring_ff.toml` and `signoff/trovco_ff.toml`. Every other analog block is simulated from its xschem schematic, and the SNDR rows run on a real-number SystemVerilog model whose curves come from block simulations at the same corner (`doc/model.md`). The figures of every row at every corner are in the datasheet (`doc/datasheet.md`), the first mode's from the clean-clone `.ci/run` of commit 8a95a23 on 2026-12-23 and the second mode's from the clean-clone `.ci/run` of commit 0661629 on the same day (the figures of `make ff-records` from their own runs, named there). "Channel" below is the whole channel with the ring extracted from its layout and every other block from its schematic.
 
 | Row | Limit | Corners | Bench | Simulated as |
 |---|---|---|---|---|
