@@ -75,7 +75,7 @@ The alignment has a timing budget. The count that it uses may lag the ring phase
 
 The sides register their samples on the CLKS falling edge, and the top forms y, subtracts the sides and registers OUT on the next rising edge. OUT therefore shows the difference between the samples taken one and two rising edges earlier, and it is stable for a whole CLKS period. Read it in the middle of the period, as `scripts/counts.tcl` does.
 
-RST_N clears every register asynchronously, the ring counters through the start flag. VALID rises on the second CLKS rising edge after the first sample with both rings counting. When the rings make two cycles between the release of RST_N and the next CLKS rising edge, VALID rises on the third rising edge after the release. If a ring never starts, VALID stays low and OUT stays 0. Note that a register that sees no falling edge of RST_N (a simulator that starts RST_N low without an event) clears on its first clock edge instead.
+RST_N clears every register asynchronously, the ring counters through the start flag. VALID rises on the second CLKS rising edge after the first sample with both rings counting. When the rings make two cycles between the release of RST_N and the next CLKS rising edge, VALID rises on the third rising edge after the release. If a ring never starts, VALID stays low. OUT then follows the ring that runs and holds no conversion result, so the host ignores OUT while VALID is low. Even with both rings stopped, OUT can be nonzero for one sample after the release, because each side's first registered phase state is differenced against the cleared one. Note that a register that sees no falling edge of RST_N (a simulator that starts RST_N low without an event) clears on its first clock edge instead.
 
 ## Test mode and scan
 
