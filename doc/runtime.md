@@ -34,7 +34,7 @@ The second mode's rows in CI are the drawn ring_ff alone (`signoff/ring_ff.toml`
 | startup | 11 us from a supply ramp, no logic | 3 | 5.6 | 40 |
 | `signoff/ring_ff.toml` | DRC, LVS, extraction, the drawn ring at three corners, one fault | | 1.7 | 10 |
 
-The clean-clone `.ci/run` of commit 0661629 (2026-12-23, 17:37 to 18:20 UTC, 8 cores, empty HOME) ended SIGNOFF PASS on all four configurations and took 215.4 CPU minutes of user time and 1.8 of system time, 217.3 in all, in 42.7 minutes of wall time. During that run the machine also ran the mode's start-up at the ten crossings and two ring runs, and every first-mode bench took longer than in the run of c70b038 although its deck had not changed: the ring bench 0.55 against 0.4 minutes, testmode 15.6 against 8.6, smallinput 23.0 against 12.6 in all. The CPU minutes of a whole run therefore follow the machine's load, and this one cannot be set against the 150 planned with the second mode. `ci_cpu_time` stays in `signoff/pending` with this figure. A second clean-clone run, of commit 5f81830 (18:23 to 19:07 UTC), had the machine to itself and still took 229.9 CPU minutes of user time and 1.8 of system time, 231.7 in all, in 43.3 minutes of wall time, and ended SIGNOFF PASS on all four configurations. Its unchanged first-mode benches were as slow as in the loaded run (the ring bench 0.73 minutes, testmode 14.1, agreement 12.3), so the machine itself ran about 1.7 times slower than at noon. The second mode's rows took 6.8 (levels), 5.0 (start-up) and about 2.2 (`signoff/ring_ff.toml`) minutes there, 14.0 in all. A third clean-clone run, of commit 0bad3cf (2026-12-24, 03:25 to 04:59 UTC, 8 cores, empty HOME, no other work on the machine), whose only change against 581afbb is one paragraph of `doc/logic.md`, ended SIGNOFF PASS on all four configurations with exit 0 and took 518.1 CPU minutes of user time and 2.7 of system time, 520.8 in all, in 94.0 minutes of wall time, measured with `/usr/bin/time -v` around `.ci/run`; with no deck changed, that is about 2.2 times the run of 5f81830, so this machine ran slower again.
+The clean-clone `.ci/run` of commit 0661629 (2026-12-23, 17:37 to 18:20 UTC, 8 cores, empty HOME) ended SIGNOFF PASS on all four configurations and took 215.4 CPU minutes of user time and 1.8 of system time, 217.3 in all, in 42.7 minutes of wall time. During that run the machine also ran the mode's start-up at the ten crossings and two ring runs, and every first-mode bench took longer than in the run of c70b038 although its deck had not changed: the ring bench 0.55 against 0.4 minutes, testmode 15.6 against 8.6, smallinput 23.0 against 12.6 in all. The CPU minutes of a whole run therefore follow the machine's load, and this one cannot be set against the 150 planned with the second mode. `ci_cpu_time` stays in `signoff/pending` with this figure. A second clean-clone run, of commit 5f81830 (18:23 to 19:07 UTC), had the machine to itself and still took 229.9 CPU minutes of user time and 1.8 of system time, 231.7 in all, in 43.3 minutes of wall time, and ended SIGNOFF PASS on all four configurations. Its unchanged first-mode benches were as slow as in the loaded run (the ring bench 0.73 minutes, testmode 14.1, agreement 12.3), so the machine itself ran about 1.7 times slower than at noon. The second mode's rows took 6.8 (levels), 5.0 (start-up) and about 2.2 (`signoff/ring_ff.toml`) minutes there, 14.0 in all. A third clean-clone run, of commit 0bad3cf (2026-12-24, 03:25 to 04:59 UTC, 8 cores, empty HOME, no other work on the machine), whose only change against 581afbb is one paragraph of `doc/logic.md`, ended SIGNOFF PASS on all four configurations with exit 0 and took 518.1 CPU minutes of user time and 2.7 of system time, 520.8 in all, in 94.0 minutes of wall time, measured with `/usr/bin/time -v` around `.ci/run`; with no deck changed, that is about 2.2 times the run of 5f81830, so this machine ran slower again. A fourth, of commit e54ef76 (05:00 to 06:34 UTC, the same machine, run with `CI=true`), whose only change beside that is the text of `signoff/pending`, also ended SIGNOFF PASS on all four configurations with exit 0 and took 506.1 CPU minutes of user time and 2.6 of system time, 508.7 in all, in 93.8 minutes of wall time.
 
 ## Benches of the first mode
 
